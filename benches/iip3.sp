@@ -1,0 +1,52 @@
+* stopnotch two-tone bench
+
+.param fs=400e6
+* each tone's available power from the 50 Ohm source
+.param tone_dbm=-10
+.param vtone={sqrt(0.4*pwr(10, tone_dbm/10))}
+.param tedge=30p
+.csparam fs_value={fs}
+
+.include ../spice/stopnotch.spice
+
+* supply and controls
+VDD vdd 0 {vdd}
+VRESET reset_src 0 pwl(0 0 1n 0 1.1n {vdd})
+RRESET reset_src reset_n 50
+VTEST test 0 0
+VSTROBE strobe 0 0
+
+* clock at 8 fs through the clock source's own 50 Ohm
+VCLK clk_src 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {0.5/(8*fs)-tedge} {1/(8*fs)})
+RCLK clk_src clk 50
+
+* two tones in series
+VLOW src_low 0 dc 0 sin(0 {vtone} {fs+60e6})
+VHIGH src src_low dc 0 sin(0 {vtone} {fs+80e6})
+RSOURCE src pin 50
+* board coupling and 50 Ohm load
+CBOARDIN pin rfin 1n
+CBOARDOUT rfout out 1n
+RLOAD out 0 50
+
+* test pins parked as on the board
+RFORCEP force_p 0 1meg
+RFORCEN force_n 0 1meg
+RSENSEP sense_p 0 1meg
+RSENSEN sense_n 0 1meg
+
+XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch
+
+.control
+set num_threads=1
+save v(src) v(out)
+* Settle for 90 ns, then keep 60 ns for the spectra.
+tran 10p 150n 90n
+linearize v(src) v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata iip3.txt v(src) v(out)
+echo "fs_hz = $&fs_value"
+.endc
+
+.end

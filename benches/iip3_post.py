@@ -1,0 +1,49 @@
+"""Two-tone figures from benches/iip3.sp."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spectra  # noqa: E402
+from benches.notch_post import bench_fs  # noqa: E402
+
+WINDOW = 60e-9
+
+
+def figures(run, fs):
+    """IIP3 from the tones at fs + 60 and fs + 80 MHz and the product at fs + 100 MHz."""
+    time = run["time"]
+    low, high, product = fs + 60e6, fs + 80e6, fs + 100e6
+    stop = time[-1] + spectra.step(time)
+    start, stop = spectra.window([fs, low, high, product, 1 / spectra.step(time)], stop - WINDOW, stop)
+
+    def tone(node, frequency):
+        return spectra.phasor(time, run[node], frequency, start, stop)
+
+    # input power of one tone, output power of each tone and of the product
+    p_in = (spectra.available_power_dbm(abs(tone("v(src)", low))) + spectra.available_power_dbm(abs(tone("v(src)", high)))) / 2
+    p_low = spectra.output_power_dbm(abs(tone("v(out)", low)))
+    p_high = spectra.output_power_dbm(abs(tone("v(out)", high)))
+    p_product = spectra.output_power_dbm(abs(tone("v(out)", product)))
+    return {
+        "iip3_dbm": spectra.iip3_dbm(p_in, (p_low + p_high) / 2, p_product),
+        "tone_in_dbm": p_in,
+        "product_out_dbm": p_product,
+        "gain_db": (p_low + p_high) / 2 - p_in,
+    }
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"iip3_post: reading the run in {folder}", file=sys.stderr)
+    run = spectra.read_wrdata(folder / "iip3.txt")
+    for name, value in figures(run, bench_fs(folder)).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"iip3_post: {error}")

@@ -1,0 +1,22 @@
+* Port bias
+.subckt bias RFIN RFOUT VDD VSS
+
+* divider, VB = 0.1 VDD
+* 40 uA keeps the divider well inside its 0.1 mW share.
+XRTOP1 VDD TOP1 VSS rppd w=1u l=26u
+XRTOP2 TOP1 TOP2 VSS rppd w=1u l=26u
+XRTOP3 TOP2 TOP3 VSS rppd w=1u l=26u
+XRTOP4 TOP3 VB VSS rppd w=1u l=26u
+XRBOT VB VSS VSS rppd w=1u l=11.2u
+
+* VB decoupling
+* 6 pF holds VB to a few ohms at fs, so the two feeds do not couple the ports.
+XCDEC1 VB VSS cap_cmim w=45u l=45u
+XCDEC2 VB VSS cap_cmim w=45u l=45u
+
+* port feeds
+* 6 kOhm against 50 Ohm costs under 0.05 dB and adds little noise.
+XRBIN VB RFIN VSS rppd w=0.5u l=11.5u
+XRBOUT VB RFOUT VSS rppd w=0.5u l=11.5u
+
+.ends bias
