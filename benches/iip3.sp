@@ -6,6 +6,8 @@
 .param vtone={sqrt(0.4*pwr(10, tone_dbm/10))}
 .param tedge=30p
 .csparam fs_value={fs}
+* 256 samples per fs period put every window edge on the sample grid
+.csparam sample_step={1/(256*fs)}
 
 .include ../spice/stopnotch.spice
 
@@ -39,9 +41,12 @@ XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n st
 
 .control
 set num_threads=1
+* Keep trtol at 7: with XSPICE devices present ngspice drops it to 1.
+set xtrtol=7
 save v(src) v(out)
-* Settle for 90 ns, then keep 60 ns for the spectra.
-tran 10p 150n 90n
+* Settle for 40 ns, then keep 100 ns, a whole number of periods of every tone at each fs.
+* Both ends are whole sample steps, so linearize keeps the step exact.
+tran $&sample_step 140n 40n
 linearize v(src) v(out)
 set wr_singlescale
 set wr_vecnames

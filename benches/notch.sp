@@ -4,9 +4,13 @@
 .param offset=60e6
 * -20 dBm available from each 50 Ohm source tone
 .param vtone=0.0632
-.param tone_sign=1
+* Tones start once the feedthrough at fs has been read with every tone off.
+.param tone_start=40n
 .param tedge=30p
 .csparam fs_value={fs}
+* 256 samples per fs period put every window edge on the sample grid
+.csparam sample_step={1/(256*fs)}
+.csparam tone_start_value={tone_start}
 
 .include ../spice/stopnotch.spice
 
@@ -21,10 +25,10 @@ VSTROBE strobe 0 0
 VCLK clk_src 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {0.5/(8*fs)-tedge} {1/(8*fs)})
 RCLK clk_src clk 50
 
-* three tones in series, the fs tone flipped by tone_sign
-VLOW src_low 0 dc 0 sin(0 {vtone} {fs-offset})
-VNOTCH src_notch src_low dc 0 sin(0 {tone_sign*vtone} {fs})
-VHIGH src src_notch dc 0 sin(0 {vtone} {fs+offset})
+* three tones in series
+VLOW src_low 0 dc 0 sin(0 {vtone} {fs-offset} {tone_start})
+VNOTCH src_notch src_low dc 0 sin(0 {vtone} {fs} {tone_start})
+VHIGH src src_notch dc 0 sin(0 {vtone} {fs+offset} {tone_start})
 RSOURCE src pin 50
 * board coupling and 50 Ohm load
 CBOARDIN pin rfin 1n
@@ -41,20 +45,17 @@ XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n st
 
 .control
 set num_threads=1
-save v(src) v(src_low) v(src_notch) v(pin) v(out) i(vdd)
-* Settle for 90 ns, about seven tank time constants, then keep 60 ns for the spectra.
-tran 10p 150n 90n
-linearize v(src) v(src_low) v(src_notch) v(pin) v(out) i(vdd)
+* Keep trtol at 7: with XSPICE devices present ngspice drops it to 1.
+set xtrtol=7
+save v(src) v(pin) v(out) i(vdd)
+* Read the clock feedthrough from 15 to 40 ns, then let the tank settle for 60 ns.
+tran $&sample_step 150n 15n
+linearize v(src) v(pin) v(out) i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata notch_plus.txt v(src) v(src_low) v(src_notch) v(pin) v(out) i(vdd)
-* Repeat with the fs tone inverted, so that the post script can drop the clock feedthrough at fs.
-alterparam tone_sign=-1
-reset
-tran 10p 150n 90n
-linearize v(src) v(src_low) v(src_notch) v(pin) v(out) i(vdd)
-wrdata notch_minus.txt v(src) v(src_low) v(src_notch) v(pin) v(out) i(vdd)
+wrdata notch.txt v(src) v(pin) v(out) i(vdd)
 echo "fs_hz = $&fs_value"
+echo "tone_start_s = $&tone_start_value"
 .endc
 
 .end

@@ -79,6 +79,25 @@ def step(time):
     return delta
 
 
+def regrid(run, sample_step):
+    """Interpolate every column onto an exact step from the first sample.
+
+    ngspice's linearize stretches its step slightly to fit the span, which is
+    enough to break a whole-period window.
+    """
+    time = np.asarray(run["time"], dtype=float)
+    step(time)
+    if not sample_step > 0:
+        raise ValueError(f"sample step {sample_step:g} s is not positive")
+    count = math.floor((time[-1] - time[0]) / sample_step * (1 + 1e-12)) + 1
+    if count < 2:
+        raise ValueError("the run is shorter than two sample steps")
+    grid = time[0] + sample_step * np.arange(count)
+    grid[-1] = min(grid[-1], time[-1])
+    return {name: grid if name == "time" else np.interp(grid, time, np.asarray(values, dtype=float))
+            for name, values in run.items()}
+
+
 def _span(time, start, stop):
     """Index range of the samples in [start, stop)."""
     time = np.asarray(time, dtype=float)

@@ -198,3 +198,24 @@ def test_supply_power_sign():
         spectra.power_mw(time, -current, 1.2, 0.0, 50e-9)
     with pytest.raises(ValueError, match="outside the data"):
         spectra.power_mw(time, current, 1.2, 0.0, 200e-9)
+
+
+def test_regrid_restores_whole_periods():
+    # A linearize step stretched by 5e-7, as ngspice writes it, then put back on 1/(256 f)
+    frequency = 4e8
+    exact = 1 / (256 * frequency)
+    time = 15e-9 + exact * (1 + 5e-7) * np.arange(13825)
+    run = {"time": time, "v(out)": 0.3 * np.cos(2 * np.pi * frequency * time + 0.4)}
+    regridded = spectra.regrid(run, exact)
+    assert spectra.step(regridded["time"]) == pytest.approx(exact, rel=1e-9)
+    start, stop = spectra.window([frequency, 256 * frequency], regridded["time"][0], regridded["time"][-1])
+    value = spectra.phasor(regridded["time"], regridded["v(out)"], frequency, start, stop)
+    assert abs(value - 0.3 * np.exp(0.4j)) < 1e-4
+
+
+def test_regrid_bad_step_fails():
+    time = np.arange(10) * 1e-12
+    with pytest.raises(ValueError):
+        spectra.regrid({"time": time, "v(out)": time}, 0)
+    with pytest.raises(ValueError):
+        spectra.regrid({"time": time, "v(out)": time}, 1e-9)

@@ -1,0 +1,31 @@
+# stopnotch
+
+CONFIG := signoff/stopnotch.toml
+PYTHON ?= python3
+
+.PHONY: all rtl typical test pytest signoff clean
+
+all: rtl
+
+# Icarus image of the controller for d_cosim
+rtl: build/rtl/controller.vvp
+
+build/rtl/controller.vvp: rtl/controller.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/controller.sv
+
+# Filter at typical, fs = 400 MHz
+typical: rtl
+	signoff sim $(CONFIG) notch --corner tt --at fs=4e8
+
+# Measurement tests, then the whole sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

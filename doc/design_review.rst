@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of stopnotch was reviewed before design work by reading and hand calculation against the specification, looking for concrete failing cases in ordinary operation, at the limits of the ranges and across mode changes, and in the budgets. The findings below were accepted and the plan was changed as each fix says. A second reading of the plan against the specification found the case listed as V1. This table keeps the result and names the test or run that covers each finding. Where the part that covers a finding is not built yet, the finding is open and is listed on the pending list (``signoff/pending``) under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At a port level of 0.25 VDD the on switch has about 0.19 V of overdrive at slow_cold, so Ron modulation gives an IIP3 near +5 dBm and the switch threshold sits late in the gate swing.
+     - serious
+     - Port level near 0.1 VDD from the bias divider, switches sized at that level.
+     - ``iip3`` at every corner (row iip3). The second tone level at both slow corners is listed as ``iip3_slope_record``.
+   * - R2
+     - A 0 dBm blocker at fs puts about 0.6 V peak on RFIN, which cuts off the on switch or turns on the off switches at 1.08 V.
+     - serious
+     - The 0 dBm claim is dropped. The largest blocker for 1 dB compression of a wanted tone is to be measured and stated.
+     - Not built yet: ``blocker_bench``.
+   * - R3
+     - With 1.0 pF on each port, S11 at 510 MHz (fs = 450 MHz) is about -8.3 dB after extraction, at the limit.
+     - serious
+     - At most 0.8 pF per port including the conducting path's plates, narrower switches, C up to 20 pF if needed.
+     - ``port_capacitance`` (AC run of the core in test hold, recorded in the design notes) and ``notch`` at 450 MHz at every corner (row input_match). The extracted core is not drawn yet: ``layout``.
+   * - R4
+     - A TSPC hop with the driver's NAND on Q takes 210 to 240 ps at slow_hot, against a 278 ps period at 3.6 GHz, and a start-load gate in the Q7 to D0 hop would exceed it.
+     - serious
+     - The one is loaded through an override device inside stage 0, Q is buffered before the NAND, and the hop is budgeted at 220 ps with the ring sized to count at 4.3 GHz at slow_hot.
+     - ``startup`` at every corner (row startup) and the hop record in the design notes.
+   * - R5
+     - The ring cannot recover from zero or two ones, which a metastable synchroniser, a runt clock pulse or a stopped clock can leave.
+     - serious
+     - A static regenerative synchroniser for RUN, and a recovery check outside the flip-flop loop that restores one hot stage within 16 cycles.
+     - The synchroniser is built. The recovery check and its ``startup`` cases are not built yet: ``ring_recovery``.
+   * - R6
+     - A 15 ps phase overlap joins neighbouring capacitors and costs about 3 dB of notch at fast_hot, and the ideal model ignores the conduction window.
+     - serious
+     - No overlap at any corner and at most 20 ps of gap at the slow corners, and the model takes the measured window.
+     - The window and overlap record at typical in the design notes, ``notch`` at every corner. The model is not built yet: ``model``.
+   * - R7
+     - A 6 Ohm switch at the old bias makes the drivers take 6.2 to 6.8 mW, leaving 5% of the power limit.
+     - moderate
+     - Narrower switches from R1, budgets of 6 mW for the drivers and 2 mW for the counter, power reported per block.
+     - ``notch`` (row power) and the power-by-block record in the design notes.
+   * - R8
+     - A Metal5 port bus inside the four-wire loop adds up to 3.3 Ohm along the spine, which a capacitance-only extraction hides.
+     - serious
+     - A sense pair at each switch's own terminals, buses and plates on top metal, at most 0.5 Ohm per path.
+     - ``fourwire`` with mismatch at every corner (row switch_match). The layout and its resistance table are not built yet: ``layout``.
+   * - R9
+     - With the selects registered on STROBE, dropping TEST at index 15 leaves one path held and the force pins attached, and a binary index glitches other plates onto the force pin.
+     - moderate
+     - Every output gated by TEST without a clock, the index cleared asynchronously while TEST is low, one bit changing per step.
+     - ``startup`` leave-test-mode case. The cocotb cases and the flow's recovery and removal timing are not built yet: ``controller_cocotb``, ``controller_flow``.
+   * - R10
+     - With the controller as routed transistors in every bench, CI would need 90 to 130 minutes.
+     - serious
+     - The controller runs as RTL through d_cosim in the whole-filter benches, at most 5 CPU minutes per whole-filter run.
+     - The CPU minutes of each bench, from a CI run, in the README.
+   * - V1
+     - Clock feedthrough at fs falls in the same bin as the notch tone. With 0.2 mV of leakage against a 0.9 mV residue, a 13.8 dB notch reads as 16 dB, or a good filter fails, depending on the phase of the leakage.
+     - serious
+     - The fs tone is set near -20 dBm, and the fs component of a run with the tone off, at the same corner and seed, is subtracted as a complex value.
+     - ``notch``, which prints the leakage beside the notch (``feedthrough_to_notch_db``).

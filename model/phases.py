@@ -1,0 +1,146 @@
+"""Phase order check for the startup bench."""
+
+from pathlib import Path
+
+import numpy as np
+
+PHASES = 8
+PHASE_COLUMNS = tuple(f"phase{index}" for index in range(PHASES))
+COLUMNS = ("time", "v(clk)", "v(reset_n)", "v(test)", "v(vdd)") + PHASE_COLUMNS
+
+# Periods left out after each start for the RUN synchroniser and the load
+SETTLE_PERIODS = 8
+
+
+class PhaseError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with one scale and vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise PhaseError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise PhaseError(f"{path}: the first line names no columns")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise PhaseError(f"{path}: no column {', '.join(missing)}")
+
+    # Parse every row, and refuse a short or unreadable one
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise PhaseError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise PhaseError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise PhaseError(f"{path}: no data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PhaseError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PhaseError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, signal, level, rising):
+    """Times at which the signal passes the level, interpolated between samples."""
+    signal = np.asarray(signal, dtype=float) - level
+    if rising:
+        found = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        found = np.nonzero((signal[:-1] >= 0) & (signal[1:] < 0))[0]
+    share = signal[found] / (signal[found] - signal[found + 1])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def clock_edges(time, clock, supply):
+    """Rising clock edges at half the supply, and the clock period."""
+    edges = crossings(time, clock - supply / 2, 0.0, rising=True)
+    if len(edges) < 3:
+        raise PhaseError("the clock has fewer than three rising edges")
+    period = float(np.median(np.diff(edges)))
+    if period <= 0 or np.max(np.abs(np.diff(edges) - period)) > 0.1 * period:
+        raise PhaseError("the clock period is not steady")
+    return edges, period
+
+
+def phase_delay(time, phases, supply, edges, period):
+    """Delay of the phase edges behind the clock edges, modulo one period."""
+    offsets = []
+    for signal in phases:
+        for rise in crossings(time, signal - supply / 2, 0.0, rising=True):
+            offsets.append(((rise - edges[0]) % period) / period)
+    if not offsets:
+        return 0.0
+    # Average on the circle, because a delay near one period wraps to zero
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(offsets))))
+    return float((angle / (2 * np.pi)) % 1.0) * period
+
+
+def sample_states(time, phases, supply, instants):
+    """Hot phase indices at each sampling instant, against half the supply."""
+    half = np.interp(instants, time, supply) / 2
+    levels = np.array([np.interp(instants, time, signal) for signal in phases])
+    return [tuple(np.nonzero(levels[:, column] > half[column])[0]) for column in range(len(instants))]
+
+
+def count_errors(states, previous=None):
+    """Periods without exactly one hot phase, or whose hot phase does not follow the last one."""
+    errors = 0
+    for state in states:
+        if len(state) != 1:
+            errors += 1
+        elif previous is not None and len(previous) == 1 and state[0] != (previous[0] + 1) % PHASES:
+            errors += 1
+        previous = state
+    return errors
+
+
+def windows(time, reset_n, test, supply, period, settle=SETTLE_PERIODS):
+    """Counting windows: after reset release, and after each fall of TEST, until TEST rises."""
+    level = supply / 2
+
+    # Take events only once the supply has ramped, because half of a rising
+    # supply meets a grounded input near time zero
+    ready = time[np.argmax(supply >= 0.9 * np.max(supply))]
+    starts = [t for t in crossings(time, reset_n - level, 0.0, rising=True) if t >= ready][:1]
+    starts += [t for t in crossings(time, test - level, 0.0, rising=False) if t >= ready]
+    stops = [t for t in crossings(time, test - level, 0.0, rising=True) if t >= ready] + [time[-1]]
+    if not starts:
+        raise PhaseError("RESET_N is never released")
+    found = []
+    for start in starts:
+        stop = min(stop for stop in stops if stop > start)
+        found.append((start, start + settle * period, stop - period))
+    return found
+
+
+def phase_errors(table, settle=SETTLE_PERIODS):
+    """Phase errors in every counting window, with the number of periods counted in each."""
+    time, supply = table["time"], table["v(vdd)"]
+    phases = [table[name] for name in PHASE_COLUMNS]
+    edges, period = clock_edges(time, table["v(clk)"], supply)
+    delay = phase_delay(time, phases, supply, edges, period)
+
+    total, report = 0, []
+    for start, first, last in windows(time, table["v(reset_n)"], table["v(test)"], supply, period, settle):
+        # Sample each phase in the middle of its own clock period
+        instants = edges + delay + period / 2
+        counted = instants[(instants >= first) & (instants <= last)]
+        if len(counted) == 0:
+            raise PhaseError(f"no clock period to count after the start at {start * 1e9:.3f} ns")
+        before = instants[instants < first]
+        previous = sample_states(time, phases, supply, before[-1:])[0] if len(before) else None
+        errors = count_errors(sample_states(time, phases, supply, counted), previous)
+        total += errors
+        report.append((start, len(counted), errors))
+    return total, report
