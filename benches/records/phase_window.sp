@@ -2,8 +2,6 @@
 
 .param fclk=3.2e9
 .param tedge=30p
-* switch turn-on level, the port at 0.12 V plus an assumed threshold of 0.38 V
-.param vswitch=0.5
 
 .include ../../spice/counter.spice
 .include ../../spice/phase_driver.spice
@@ -46,23 +44,25 @@ XLOAD7 phase7 0 window_load
 
 .control
 set num_threads=1
+* Switch turn-on level is 0.5 V, the port at 0.12 V plus an assumed threshold of 0.38 V
 save v(vddc) i(vddc) i(vddd) v(phase2) v(phase3) v(phase4)
-tran 2p 8.5n
+tran 2p 9n
 
 * Take phase 3's window and its edges against phases 2 and 4, on the second pass of the ring
-meas tran rise3 WHEN v(phase3)=vswitch RISE=2
-meas tran fall3 WHEN v(phase3)=vswitch FALL=1 FROM=$&rise3
-meas tran fall2 WHEN v(phase2)=vswitch FALL=LAST TO=$&rise3
-meas tran rise4 WHEN v(phase4)=vswitch RISE=1 FROM=$&rise3
+meas tran rise3 WHEN v(phase3)=0.5 RISE=2
+meas tran fall3 WHEN v(phase3)=0.5 FALL=1 FROM=$&rise3
+let earlier = rise3 - 200p
+meas tran fall2 WHEN v(phase2)=0.5 FALL=1 FROM=$&earlier
+meas tran rise4 WHEN v(phase4)=0.5 RISE=1 FROM=$&rise3
 let window = fall3 - rise3
 let gap_before = rise3 - fall2
 let gap_after = rise4 - fall3
 echo "window_record window=$&window gap_before=$&gap_before gap_after=$&gap_after"
 
-* Average each supply over exactly eight clock periods, one ring turn
+* Average each supply over eight clock periods at 3.2 GHz, one ring turn
 meas tran supply FIND v(vddc) AT=6n
-meas tran current_counter AVG i(vddc) FROM=6n TO={6n + 8/fclk}
-meas tran current_drivers AVG i(vddd) FROM=6n TO={6n + 8/fclk}
+meas tran current_counter AVG i(vddc) FROM=6n TO=8.5n
+meas tran current_drivers AVG i(vddd) FROM=6n TO=8.5n
 let power_counter = -supply * current_counter
 let power_drivers = -supply * current_drivers
 echo "power_record counter=$&power_counter drivers=$&power_drivers"
