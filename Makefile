@@ -24,8 +24,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# Every configuration in signoff/, the copied limits aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

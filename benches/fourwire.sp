@@ -52,6 +52,8 @@ RTERMOUT rfout_board 0 50
 
 XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch
 
+* Gear integration: the operating point stalled with 'timestep too small' in one slow_cold sample.
+.option method=gear
 .tran 1n {tstop} 0 10n
 
 .control
@@ -67,6 +69,8 @@ set wr_vecnames
 save v(strobe) v(sense_p) v(sense_n) i(vforce)
 run
 wrdata fourwire.txt v(strobe) v(sense_p) v(sense_n) i(vforce)
+* analysis CPU time for the bench table
+rusage time
 .endc
 
 .end

@@ -52,6 +52,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata iip3.txt v(src) v(out)
 echo "fs_hz = $&fs_value"
+* analysis CPU time for the bench table
+rusage time
 .endc
 
 .end

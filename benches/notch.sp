@@ -56,6 +56,8 @@ set wr_vecnames
 wrdata notch.txt v(src) v(pin) v(out) i(vdd)
 echo "fs_hz = $&fs_value"
 echo "tone_start_s = $&tone_start_value"
+* analysis CPU time for the bench table
+rusage time
 .endc
 
 .end

@@ -54,6 +54,8 @@ let phase7 = v(xdut.phase7)
 set wr_singlescale
 set wr_vecnames
 wrdata startup_phases.txt v(clk) v(reset_n) v(test) v(vdd) phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
+* analysis CPU time for the bench table
+rusage time
 .endc
 
 .end

@@ -65,5 +65,5 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
    * - V1
      - Clock feedthrough at fs falls in the same bin as the notch tone. With 0.2 mV of leakage against a 0.9 mV residue, a 13.8 dB notch reads as 16 dB, or a good filter fails, depending on the phase of the leakage.
      - serious
-     - The fs tone is set near -20 dBm, and the fs component of a run with the tone off, at the same corner and seed, is subtracted as a complex value.
-     - ``notch``, which prints the leakage beside the notch (``feedthrough_to_notch_db``).
+     - The fs tone is set to -20 dBm. Every tone starts at 40 ns, the fs component of the output before that (tones off, same run, corner and seed) is subtracted as a complex value from the fs component after settling.
+     - ``notch``, which prints the leakage beside the notch (``feedthrough_to_notch_db``), and the measurement test that plants feedthrough in a synthetic run. In the first whole-filter run at tt the feedthrough was only 3.2 dB below the residue (design note on clock feedthrough).

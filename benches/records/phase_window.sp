@@ -14,6 +14,14 @@ XS2 PORT PHASE PORT VSS sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140
 CWIRE PHASE VSS 50f
 .ends window_load
 
+* switch probe, 1 mV across it at the port level
+* The gate follows SWEEP times the supply, so one DC sweep suits every corner.
+VPROBED probe_d 0 0.121
+VPROBES probe_s 0 0.12
+VSWEEP sweep 0 0
+EPROBEG probe_g 0 sweep 0 {vdd}
+XPROBE probe_d probe_g probe_s 0 sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131u
+
 * separate supplies for the counter and the drivers
 VDDC vddc 0 pwl(0 0 0.5n {vdd})
 VDDD vddd 0 pwl(0 0 0.5n {vdd})
@@ -44,23 +52,72 @@ XLOAD7 phase7 0 window_load
 
 .control
 set num_threads=1
-* Switch turn-on level is 0.5 V, the port at 0.12 V plus an assumed threshold of 0.38 V
-save v(vddc) i(vddc) i(vddd) v(phase2) v(phase3) v(phase4)
+
+* Find the turn-on level, where the switch reaches 1% of its full conductance
+* At 1% (about 100 times the on resistance) two switches touching for a few ps
+* share a negligible charge, so no overlap is allowed at this level.
+save v(probe_g) i(vprobed)
+dc VSWEEP 0 1 1m
+let conductance = -i(vprobed) / 1m
+meas dc conductance_on FIND conductance AT=1
+let conductance_turnon = conductance_on / 100
+let conductance_threshold = conductance_on / 10
+meas dc turnon FIND v(probe_g) WHEN conductance=$&conductance_turnon
+meas dc threshold FIND v(probe_g) WHEN conductance=$&conductance_threshold
+let resistance_on = 1 / conductance_on
+echo "level_record turnon=$&turnon threshold=$&threshold resistance_on=$&resistance_on"
+set turnon = "$&turnon"
+set threshold = "$&threshold"
+
+save v(vddc) i(vddc) i(vddd) v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7)
 tran 2p 9n
 
-* Take phase 3's window and its edges against phases 2 and 4, on the second pass of the ring
-meas tran rise3 WHEN v(phase3)=0.5 RISE=2
-meas tran fall3 WHEN v(phase3)=0.5 FALL=1 FROM=$&rise3
-let earlier = rise3 - 200p
-meas tran fall2 WHEN v(phase2)=0.5 FALL=1 FROM=$&earlier
-meas tran rise4 WHEN v(phase4)=0.5 RISE=1 FROM=$&rise3
-let window = fall3 - rise3
-let gap_before = rise3 - fall2
-let gap_after = rise4 - fall3
-echo "window_record window=$&window gap_before=$&gap_before gap_after=$&gap_after"
+* Take each phase's window and its gap to the next, once the ring runs steadily
+let largest_gap = -1
+let smallest_gap = 1
+let largest_gap_threshold = -1
+foreach phase 0 1 2 3 4 5 6 7
+  * Clear last phase's results, because a failed measure keeps its old value
+  unlet rise_phase fall_phase rise_next fall_threshold rise_threshold window gap gap_threshold
+  let next_index = $phase + 1
+  if next_index = 8
+    let next_index = 0
+  end
+  set next = "$&next_index"
+  meas tran rise_phase WHEN v(phase$phase)=$turnon RISE=1 FROM=4n
+  meas tran fall_phase WHEN v(phase$phase)=$turnon FALL=1 FROM=$&rise_phase
+  meas tran rise_next WHEN v(phase$next)=$turnon RISE=1 FROM=$&rise_phase
+  meas tran fall_threshold WHEN v(phase$phase)=$threshold FALL=1 FROM=$&rise_phase
+  meas tran rise_threshold WHEN v(phase$next)=$threshold RISE=1 FROM=$&rise_phase
+  let window = fall_phase - rise_phase
+  let gap = rise_next - fall_phase
+  let gap_threshold = rise_threshold - fall_threshold
+  echo "edge_record phase=$phase window=$&window gap=$&gap gap_threshold=$&gap_threshold"
+  if gap > largest_gap
+    let largest_gap = gap
+  end
+  if gap < smallest_gap
+    let smallest_gap = gap
+  end
+  if gap_threshold > largest_gap_threshold
+    let largest_gap_threshold = gap_threshold
+  end
+end
+echo "window_record largest_gap=$&largest_gap smallest_gap=$&smallest_gap largest_gap_threshold=$&largest_gap_threshold"
+
+* Take phase 3's edge times, 20 to 80% of the supply
+meas tran supply FIND v(vddc) AT=6n
+let low = 0.2 * supply
+let high = 0.8 * supply
+meas tran rise_low WHEN v(phase3)=$&low RISE=1 FROM=4n
+meas tran rise_high WHEN v(phase3)=$&high RISE=1 FROM=$&rise_low
+meas tran fall_high WHEN v(phase3)=$&high FALL=1 FROM=$&rise_high
+meas tran fall_low WHEN v(phase3)=$&low FALL=1 FROM=$&fall_high
+let rise_time = rise_high - rise_low
+let fall_time = fall_low - fall_high
+echo "slope_record rise=$&rise_time fall=$&fall_time"
 
 * Average each supply over eight clock periods at 3.2 GHz, one ring turn
-meas tran supply FIND v(vddc) AT=6n
 meas tran current_counter AVG i(vddc) FROM=6n TO=8.5n
 meas tran current_drivers AVG i(vddd) FROM=6n TO=8.5n
 let power_counter = -supply * current_counter

@@ -1,6 +1,6 @@
 # Counter and driver records
 
-These figures come from the schematic of the counter and eight phase drivers, each driver loaded with two switch gates (sg13_lv_nmos W=120u L=0.13u ng=30, source and drain at the 0.12 V port level) and 50 fF of wire. No row uses them. You can rerun each record with `signoff sim signoff/stopnotch.toml NAME --corner CORNER`.
+The figures below come from the schematic of the counter and eight phase drivers, each driver loaded with two switch gates (sg13_lv_nmos W=120u L=0.13u ng=30, source and drain at the 0.12 V port level) and 50 fF of wire. No row uses them. You can rerun each record with `signoff sim signoff/stopnotch.toml NAME --corner CORNER`.
 
 ## Ring hop (design review R4)
 
@@ -17,16 +17,27 @@ The figure is shorter at 4.3 GHz because X can only rise while CK is low.
 
 ## Conduction window and overlap (design review R6)
 
-The bench `phase_window` (benches/records/phase_window.sp) runs the clock at 3.2 GHz (fs = 400 MHz) and measures PHASE3 at 0.5 V, the 0.12 V port level plus an assumed switch threshold of 0.38 V. This level was not derived from the kit's model. A negative gap is an overlap.
+The bench `phase_window` (benches/records/phase_window.sp) runs the clock at 3.2 GHz (fs = 400 MHz, period 312.5 ps). It first sweeps the gate of one switch (W=120u L=0.13u ng=30, source at 0.12 V and drain 1 mV above) at the corner, and takes the turn-on level where the switch reaches 1% of its conductance at full gate drive, about 100 times its on resistance. At that conductance two switches that touch for a few picoseconds share a negligible charge, so the level marks where an overlap starts to cost notch depth. A level of ten times the off conductance was rejected because it lies near 0.1 V, deep in the subthreshold region. The bench also reports the level at 10% of the full conductance, near the classic threshold, for the model.
 
-| Corner | Window | Gap to each neighbour |
-|---|---|---|
-| tt | 318 ps | -5.4 ps |
-| slow_cold | 293 ps | 19.5 ps |
-| slow_hot | 279 ps | 33.1 ps |
-| fast_hot | 320 ps | -7.9 ps |
+| Corner | On resistance | Turn-on level (1%) | Level at 10% |
+|---|---|---|---|
+| tt | 6.37 Ohm | 0.533 V | 0.669 V |
+| slow_cold | 8.62 Ohm | 0.607 V | 0.715 V |
+| slow_hot | 9.55 Ohm | 0.535 V | 0.663 V |
+| fast_hot | 6.00 Ohm | 0.438 V | 0.594 V |
 
-The period is 312.5 ps. The phases overlap at tt and fast_hot, and the gap at slow_hot is larger than 20 ps, so the budget of the architecture is not met. The driver's rising edge is faster than its falling one at the typical and fast corners.
+The bench then measures every phase's window and its gap to the next phase at the turn-on level, once the ring runs steadily. A negative gap is an overlap. The table gives the largest gap of the eight, which phases 1 to 6 share to within 0.1 ps, and the edge times of PHASE3 between 20 and 80% of the supply.
+
+| Corner | Window | Gap at turn-on level | Gap at 10% level | Rise | Fall |
+|---|---|---|---|---|---|
+| tt | 315 ps | -2.5 ps | 10.9 ps | 40.7 ps | 35.4 ps |
+| slow_cold | 278 ps | 34.4 ps | 52.3 ps | 54.9 ps | 49.1 ps |
+| slow_hot | 274 ps | 38.2 ps | 59.1 ps | 58.9 ps | 51.8 ps |
+| fast_hot | 325 ps | -12.2 ps | -1.1 ps | 33.6 ps | 29.9 ps |
+
+These figures come from the schematic, one `signoff sim` run per corner. The phases overlap at tt and fast_hot, and the gaps at both slow corners exceed 20 ps, so design review R6 is not met. The note on phase edge skew explains why resizing the driver did not close it.
+
+These records were taken before the counter's start load was rebuilt and its QB inverters were skewed towards a wider phase, which the note on phase edge skew describes with hand-run figures at 3.6 GHz. The `phase_window` and `counter_hop` records were not run again after those changes.
 
 ## Power (design review R7)
 
