@@ -1,8 +1,8 @@
 """Four-wire switch resistance from a test-mode run."""
 
-from pathlib import Path
-
 import numpy as np
+
+from . import spectra
 
 SWITCHES = 16
 GROUP = 8
@@ -21,37 +21,10 @@ class FourWireError(ValueError):
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with one scale and vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise FourWireError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").split("\n")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise FourWireError(f"{path}: the first line names no columns")
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise FourWireError(f"{path}: no column {', '.join(missing)}")
-
-    # Parse every row, and refuse a short or unreadable one
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(names):
-            raise FourWireError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise FourWireError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise FourWireError(f"{path}: no data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FourWireError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise FourWireError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    try:
+        return spectra.read_wrdata(path, COLUMNS, uniform=False)
+    except ValueError as error:
+        raise FourWireError(str(error)) from None
 
 
 def rising_edges(time, signal):

@@ -1,8 +1,8 @@
 """Phase order check for the startup bench."""
 
-from pathlib import Path
-
 import numpy as np
+
+from . import spectra
 
 PHASES = 8
 PHASE_COLUMNS = tuple(f"phase{index}" for index in range(PHASES))
@@ -18,37 +18,10 @@ class PhaseError(ValueError):
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with one scale and vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise PhaseError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").split("\n")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise PhaseError(f"{path}: the first line names no columns")
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise PhaseError(f"{path}: no column {', '.join(missing)}")
-
-    # Parse every row, and refuse a short or unreadable one
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(names):
-            raise PhaseError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise PhaseError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise PhaseError(f"{path}: no data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise PhaseError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise PhaseError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    try:
+        return spectra.read_wrdata(path, COLUMNS, uniform=False)
+    except ValueError as error:
+        raise PhaseError(str(error)) from None
 
 
 def crossings(time, signal, level, rising):

@@ -12,8 +12,12 @@ EDGE_SLACK = 1e-3
 GRID_SLACK = 1e-2
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into name -> array."""
+def read_wrdata(path, columns=(), uniform=True):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into name -> array.
+
+    Every name in columns must be present. With uniform, the time column must
+    be on one step, as linearize writes it.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -30,6 +34,9 @@ def read_wrdata(path):
         raise ValueError(f"{path}: first column is {names[0]!r}, not time")
     if len(set(names)) != len(names):
         raise ValueError(f"{path}: repeated vector name in header (is wr_singlescale set?)")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
     if len(lines) < 3:
         raise ValueError(f"{path}: fewer than two rows of data")
 
@@ -45,12 +52,15 @@ def read_wrdata(path):
             raise ValueError(f"{path}: line {number} holds a value that is not a number") from None
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: data holds nan or inf")
+        raise ValueError(f"{path}: data holds a value that is not finite (nan or inf)")
 
-    try:
-        step(data[:, 0])
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time column is not increasing")
+    if uniform:
+        try:
+            step(data[:, 0])
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -120,7 +120,7 @@ def test_garbled_rows(tmp_path):
     cut = lines.copy()
     cut[200] = " ".join(cut[200].split()[:3])
     (tmp_path / "cut.txt").write_text("\n".join(cut))
-    with pytest.raises(FourWireError, match="values for"):
+    with pytest.raises(FourWireError, match="values, header has"):
         fourwire.measure(tmp_path / "cut.txt")
 
 
@@ -131,7 +131,7 @@ def test_empty_and_headless(tmp_path):
         fourwire.measure(tmp_path / "empty.txt")
     path = write_run(tmp_path / "run.txt", np.full(16, 6.0))
     path.write_text("\n".join(path.read_text().split("\n")[1:]))
-    with pytest.raises(FourWireError, match="names no columns"):
+    with pytest.raises(FourWireError, match="not a header"):
         fourwire.measure(path)
 
 

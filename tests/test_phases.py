@@ -204,7 +204,7 @@ def test_garbled_row_fails(tmp_path):
     lines = path.read_text().split("\n")
     short = lines[:100] + [" ".join(lines[100].split()[:5])] + lines[101:]
     path.write_text("\n".join(short))
-    with pytest.raises(phases.PhaseError, match="values for"):
+    with pytest.raises(phases.PhaseError, match="values, header has"):
         phases.read_table(path)
     words = lines[200].split()
     words[3] = "nan(ind)"
