@@ -3,7 +3,6 @@
 .param fs=400e6
 * each tone's available power from the 50 Ohm source
 .param tone_dbm=-10
-.param vtone={sqrt(0.4*pwr(10, tone_dbm/10))}
 .param tedge=30p
 .csparam fs_value={fs}
 * 256 samples per fs period put every window edge on the sample grid
@@ -23,8 +22,9 @@ VCLK clk_src 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {0.5/(8*fs)-tedge} {1/(8*fs)})
 RCLK clk_src clk 50
 
 * two tones in series
-VLOW src_low 0 dc 0 sin(0 {vtone} {fs+60e6})
-VHIGH src src_low dc 0 sin(0 {vtone} {fs+80e6})
+* The amplitude is written out in each source, so a tone_dbm set after the deck's own takes effect.
+VLOW src_low 0 dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} {fs+60e6})
+VHIGH src src_low dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} {fs+80e6})
 RSOURCE src pin 50
 * board coupling and 50 Ohm load
 CBOARDIN pin rfin 1n

@@ -16,7 +16,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - At a port level of 0.25 VDD the on switch has about 0.19 V of overdrive at slow_cold, so Ron modulation gives an IIP3 near +5 dBm and the switch threshold sits late in the gate swing.
      - serious
      - Port level near 0.1 VDD from the bias divider, switches sized at that level.
-     - ``iip3`` at every corner (row iip3). The second tone level at both slow corners is listed as ``iip3_slope_record``.
+     - ``iip3`` at every corner (row iip3), and a second tone level at both slow corners recorded in the design notes (``iip3_slope_record`` until it is made).
    * - R2
      - A 0 dBm blocker at fs puts about 0.6 V peak on RFIN, which cuts off the on switch or turns on the off switches at 1.08 V.
      - serious
@@ -31,7 +31,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - A TSPC hop with the driver's NAND on Q takes 210 to 240 ps at slow_hot, against a 278 ps period at 3.6 GHz, and a start-load gate in the Q7 to D0 hop would exceed it.
      - serious
      - The one is loaded through an override device inside stage 0, Q is buffered before the NAND, and the hop is budgeted at 220 ps with the ring sized to count at 4.3 GHz at slow_hot.
-     - ``startup`` at every corner (row startup) and the hop record in the design notes.
+     - ``startup`` at every corner (row startup), hand runs of the counter from 800 MHz to 4.3 GHz (design note on the start load), and the hop record in the design notes, which does not yet include the setup time (listed as ``budget_hop_record``).
    * - R5
      - The ring cannot recover from zero or two ones, which a metastable synchroniser, a runt clock pulse or a stopped clock can leave.
      - serious
@@ -41,7 +41,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - A 15 ps phase overlap joins neighbouring capacitors and costs about 3 dB of notch at fast_hot, and the ideal model ignores the conduction window.
      - serious
      - No overlap at any corner and at most 20 ps of gap at the slow corners, and the model takes the measured window.
-     - The window and overlap record at typical in the design notes, ``notch`` at every corner. The model is not built yet: ``model``.
+     - The window and overlap record in the design notes, ``notch`` at every corner. The budget is not met: the phases were skewed towards overlap to meet the insertion loss at slow_hot (design note on phase edge skew, listed as ``budget_phase_overlap``). The model is not built yet: ``model``.
    * - R7
      - A 6 Ohm switch at the old bias makes the drivers take 6.2 to 6.8 mW, leaving 5% of the power limit.
      - moderate

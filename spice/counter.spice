@@ -73,16 +73,19 @@ XNB QB Q VSS VSS sg13_lv_nmos w=0.48u l=0.13u as=0.163p ad=0.163p ps=1.64u pd=1.
 .ends counter_tspc
 
 * First ring stage, with the start load
-.subckt counter_first CK D CLR CLRB LOADB X QI Q QB VDD VSS
+.subckt counter_first CK D CLR CLRB DONE SYNC2B X Y QI Q QB VDD VSS
 
 * input latch with load
-* LOADB low forces X high and opens the pull-down, so the load never fights N1.
+* The load pulls X up only in a low phase of CK, and DONE cuts it off as soon as the stage has
+* evaluated hot. The pull-down stays open until then, so the two never fight.
 XP1A P1 D VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XP1B X CK P1 VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XPLA PL LOADB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XPLB X CK PL VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XN1 X D NL VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XNL NL LOADB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XPLA PL1 SYNC2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XPLB PL2 DONE PL1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XPLC X CK PL2 VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 2 um in series, to pull X down within the next low phase against the load's drains
+XN1 X D NL VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XNL NL DONE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * precharged stage
 XP2 Y CK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
@@ -136,26 +139,23 @@ XCLRN CLR SYNC2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XCLRBP CLRB CLR VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCLRBN CLRB CLR VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* start load, from the rise of SYNC2 until stage 0 holds the one
-* The load acts only in a low phase of CK, so stage 0 cannot turn hot in the period in which SYNC2
-* rises, and it stays armed until stage 0 is hot, because at 3.2 GHz and above SYNC2 can rise too
-* late to use the first low phase. DONEB is cleared while RUN is low and set by Q0.
-XDONEP DONEB RUN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDONEN DONEB Q0 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDONEIP DONE DONEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDONEIN DONE DONEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* start load, from the rise of SYNC2 until stage 0 has evaluated hot
+* DONE is set by Y0, one gate after the capturing edge, because at 3.6 GHz and slow_cold a set
+* taken from Q0 came too late to stop the load in the next low phase, and two ones were loaded.
+XSYNCBP SYNC2B SYNC2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSYNCBN SYNC2B SYNC2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XDONEP DONE Y0 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDONEN DONE RUNB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDONEIP DONEB DONE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XDONEIN DONEB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * weak keeper, overridden by the set and reset devices
-XKEEPP DONEB DONE VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKEEPN DONEB DONE VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XLDP1 LOADB SYNC2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLDP2 LOADB DONEB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLDN1 LOADB SYNC2 LDM VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLDN2 LDM DONEB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKEEPP DONE DONEB VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKEEPN DONE DONEB VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ring
 * The ring holds one low QI among seven high ones, so no stage holds Q high
 * across a clock edge, where a TSPC output would glitch.
-XSTAGE0 CK QI7 CLR CLRB LOADB X0 QI0 Q0 QB0 VDD VSS counter_first
+XSTAGE0 CK QI7 CLR CLRB DONE SYNC2B X0 Y0 QI0 Q0 QB0 VDD VSS counter_first
 XSTAGE1 CK QI0 CLR CLRB X1 QI1 Q1 QB1 VDD VSS counter_tspc
 XSTAGE2 CK QI1 CLR CLRB X2 QI2 Q2 QB2 VDD VSS counter_tspc
 XSTAGE3 CK QI2 CLR CLRB X3 QI3 Q3 QB3 VDD VSS counter_tspc
