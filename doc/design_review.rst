@@ -16,7 +16,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - At a port level of 0.25 VDD the on switch has about 0.19 V of overdrive at slow_cold, so Ron modulation gives an IIP3 near +5 dBm and the switch threshold sits late in the gate swing.
      - serious
      - Port level near 0.1 VDD from the bias divider, switches sized at that level.
-     - ``iip3`` at every corner (row iip3), and a second tone level at both slow corners recorded in the design notes (``iip3_slope_record`` until it is made).
+     - ``iip3`` at every corner (row iip3), and a second tone level at both slow corners in the design notes (IIP3 slope). The margin at slow_cold is 0.5 dB (``budget_iip3``).
    * - R2
      - A 0 dBm blocker at fs puts about 0.6 V peak on RFIN, which cuts off the on switch or turns on the off switches at 1.08 V.
      - serious
@@ -61,7 +61,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - With the controller as routed transistors in every bench, CI would need 90 to 130 minutes.
      - serious
      - The controller runs as RTL through d_cosim in the whole-filter benches, at most 5 CPU minutes per whole-filter run.
-     - The CPU minutes of each bench, from a CI run, in the README.
+     - The CPU minutes of each bench, from a CI run, in the README. A whole-filter run takes 5.2 to 7.0 CPU minutes, over its budget (``budget_cpu_minutes``), and the whole CI run took 24 minutes on 8 cores.
    * - V1
      - Clock feedthrough at fs falls in the same bin as the notch tone. With 0.2 mV of leakage against a 0.9 mV residue, a 13.8 dB notch reads as 16 dB, or a good filter fails, depending on the phase of the leakage.
      - serious

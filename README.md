@@ -20,7 +20,34 @@ stopnotch is a clock-tunable eight-path passive notch filter for the 50 Ω RF in
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst over the corners, the three clock rates and the mismatch samples of the specification's rows, from the `signoff run` of a CI run on a clean clone at commit abb1066. Every block was simulated from its schematic (SPICE netlist with estimated wire loads), none from a layout, so none of these figures is signed off.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Rejection at fs = 400 MHz, typical | ≥ 15 dB | 21.2 dB | tt |
+| Rejection at fs = 400 MHz | ≥ 15 dB | 18.6 dB | fast_hot |
+| Rejection at fs = 100 and 450 MHz | ≥ 12 dB | 18.3 dB | fast_hot, 450 MHz |
+| Rejection with mismatch, 4 samples | ≥ 15 dB | 20.7 dB | tt, 400 MHz |
+| Insertion loss at fs ± 60 MHz | ≤ 3.5 dB | 3.14 dB | slow_hot, 450 MHz |
+| S11 at fs ± 60 MHz | ≤ -8 dB | -9.1 dB | slow_hot, 450 MHz |
+| IIP3, tones at fs + 60 and fs + 80 MHz | ≥ +8 dBm | +8.5 dBm | slow_cold, 400 MHz |
+| Four-wire switch match, 8 samples | ≤ 15 % | 3.0 % | fast_hot |
+| Power at fs = 400 MHz | ≤ 10 mW | 4.4 mW | tt |
+| Phase errors after reset, 3.6 GHz clock | 0 | 0 | every corner |
+| Model notch depth against the transistors | ≤ 2 dB | not measured | the model is not built |
+| Controller bench, slack and routing | | not measured | the cocotb bench and the flow are not built |
+
+At tt and fs = 400 MHz the rejection is 21.2 dB, the insertion loss 1.73 dB and S11 -10.1 dB. The planted fault (a sense tap moved to the tester side of a force gate) was caught by the four-wire row. Every open item, with its reason, is in `signoff/pending`.
+
+The CPU time of each bench, from the analysis time that ngspice printed in each run's log in the same CI run, is given below. The whole run took 24 minutes on 8 cores.
+
+| Bench | Simulated time | CPU minutes per run |
+|---|---|---|
+| notch, fs = 100 MHz | 150 ns | 1.9 to 2.4 |
+| notch, fs = 400 and 450 MHz | 150 ns | 5.5 to 7.0 |
+| iip3 | 140 ns | 5.2 to 6.9 |
+| fourwire | 2.6 us (clock stopped) | 0.3 to 0.7 |
+| startup | 25 ns | 1.2 to 2.1 |
 
 ## Using it
 

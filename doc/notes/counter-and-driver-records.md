@@ -54,11 +54,11 @@ At tt both blocks are within their budgets of 2 mW and 6 mW.
 
 ## IIP3 slope (design review R1)
 
-`signoff sim` iip3 at fs = 400 MHz on the schematic, with each tone at -10 dBm (clean-clone CI run) and at -16 dBm (`--at tone_dbm=-16`), before the last change of the counter's start load, which does not touch the phases once the ring runs:
+`signoff sim` iip3 at fs = 400 MHz on the schematic, with each tone at -10 dBm (clean-clone CI run) and at -16 dBm (`--at tone_dbm=-16`), both before the last change of the counter's start load:
 
 | Corner | IIP3 at -10 dBm | IIP3 at -16 dBm |
 |---|---|---|
 | slow_cold | 8.49 dBm | 8.69 dBm |
 | slow_hot | 9.14 dBm | 9.16 dBm |
 
-The intercept moves by at most 0.2 dB over 6 dB of tone level, so the product follows the 3:1 slope and the -10 dBm tones of the `iip3` bench are in the weakly nonlinear range. The margin to the specification's +8 dBm at slow_cold is only 0.5 dB, against a target of +11 dBm at the worst corner.
+The intercept moves by at most 0.2 dB over 6 dB of tone level, so the product follows the 3:1 slope and the -10 dBm tones of the `iip3` bench are in the weakly nonlinear range. After the change, slow_cold at -10 dBm gave 8.51 dBm (`signoff sim` iip3). The margin to the specification's +8 dBm at slow_cold is only 0.5 dB, against a target of +11 dBm at the worst corner.
