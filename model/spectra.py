@@ -216,15 +216,6 @@ def worst_s11_db(*s11_values):
     return max(float(db(value)) for value in s11_values)
 
 
-def tone_response(plus, minus):
-    """Response to a tone from two runs with the tone's sign inverted.
-
-    Whatever does not follow the tone (clock feedthrough at fs among it)
-    cancels in the difference.
-    """
-    return (plus - minus) / 2.0
-
-
 def available_power_dbm(v_source_peak):
     """Power that a source of peak EMF v behind 50 Ohm gives a matched load."""
     amplitude = np.abs(_nonzero(v_source_peak, "source amplitude"))

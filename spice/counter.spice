@@ -77,7 +77,7 @@ XNB QB Q VSS VSS sg13_lv_nmos w=0.48u l=0.13u as=0.163p ad=0.163p ps=1.64u pd=1.
 
 * input latch with load
 * The load pulls X up only in a low phase of CK, and DONE cuts it off as soon as the stage has
-* evaluated hot. The pull-down stays open until then, so the two never fight.
+* evaluated hot. The pull-down stays off until then, so the two never fight.
 XP1A P1 D VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XP1B X CK P1 VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XPLA PL1 SYNC2B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

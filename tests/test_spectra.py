@@ -156,15 +156,6 @@ def test_worst_point_either_order():
     assert spectra.worst_s11_db(high, low) == pytest.approx(-9.0)
 
 
-def test_tone_response_removes_common_term():
-    response, feedthrough = 0.03 * np.exp(0.7j), 0.4 * np.exp(-2.0j)
-    plus = response + feedthrough
-    minus = -response + feedthrough
-    assert spectra.tone_response(plus, minus) == pytest.approx(response, abs=1e-15)
-
-
-# Power and intercept
-
 def test_power_references():
     assert spectra.available_power_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-12)
     assert spectra.output_power_dbm(math.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-12)
