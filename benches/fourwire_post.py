@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.fourwire import FourWireError, measure  # noqa: E402
+from measure.fourwire import FourWireError, measure  # noqa: E402
 
 
 def main():

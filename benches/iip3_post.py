@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spectra  # noqa: E402
+from measure import spectra  # noqa: E402
 from benches.notch_post import SAMPLES_PER_PERIOD, bench_fs  # noqa: E402
 
 WINDOW = 100e-9

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spectra  # noqa: E402
+from measure import spectra  # noqa: E402
 
 OFFSET = 60e6
 SETTLE = 60e-9

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import phases  # noqa: E402
+from measure import phases  # noqa: E402
 
 DATA = "startup_phases.txt"
 

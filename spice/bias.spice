@@ -10,7 +10,7 @@ XRTOP4 TOP3 VB VSS rppd w=1u l=26u
 XRBOT VB VSS VSS rppd w=1u l=11.2u
 
 * VB decoupling
-* 6 pF holds VB to a few ohms at fs, so the two feeds do not couple the ports.
+* 6 pF is about 66 Ohm at 400 MHz. The two 6 kOhm feeds dominate, so the ports stay decoupled.
 XCDEC1 VB VSS cap_cmim w=45u l=45u
 XCDEC2 VB VSS cap_cmim w=45u l=45u
 

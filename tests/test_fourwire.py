@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import fourwire  # noqa: E402
-from model.fourwire import FourWireError  # noqa: E402
+from measure import fourwire  # noqa: E402
+from measure.fourwire import FourWireError  # noqa: E402
 
 VDD = 1.2
 CURRENT = 1e-3

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import phases  # noqa: E402
+from measure import phases  # noqa: E402
 
 SUPPLY = 1.2
 PERIOD = 1 / 3.6e9

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import spectra  # noqa: E402
+from measure import spectra  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 STEP = 50e-12
