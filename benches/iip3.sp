@@ -4,6 +4,12 @@
 * each tone's available power from the 50 Ohm source
 .param tone_dbm=-10
 .param tedge=30p
+* The window holds whole periods of fs, both tones and the product: 50 ns where fs is a
+* multiple of 20 MHz (400 MHz), else 100 ns (450 MHz).
+.param settle=40n
+.param window={abs(fs/20e6 - floor(fs/20e6 + 0.5)) < 1e-6 ? 50n : 100n}
+.csparam tstop_value={settle + window}
+.csparam settle_value={settle}
 .csparam fs_value={fs}
 * 256 samples per fs period put every window edge on the sample grid
 .csparam sample_step={1/(256*fs)}
@@ -44,16 +50,15 @@ set num_threads=1
 * Keep trtol at 7: with XSPICE devices present ngspice drops it to 1.
 set xtrtol=7
 save v(src) v(out)
-* Settle for 40 ns, then keep 100 ns, a whole number of periods of every tone at each fs.
 * Both ends are whole sample steps, so linearize keeps the step exact.
-tran $&sample_step 140n 40n
+tran $&sample_step $&tstop_value $&settle_value
 linearize v(src) v(out)
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.txt v(src) v(out)
 echo "fs_hz = $&fs_value"
 * analysis CPU time for the bench table
-rusage time
+rusage time traniter tranpoints
 .endc
 
 .end

@@ -8,16 +8,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import spectra  # noqa: E402
 from benches.notch_post import SAMPLES_PER_PERIOD, bench_fs  # noqa: E402
 
-WINDOW = 100e-9
 
 
 def figures(run, fs):
-    """IIP3 from the tones at fs + 60 and fs + 80 MHz and the product at fs + 100 MHz."""
+    """IIP3 from the tones at fs + 60 and fs + 80 MHz and the product at fs + 100 MHz,
+    over the longest window of whole periods that the run holds."""
     run = spectra.regrid(run, 1 / (SAMPLES_PER_PERIOD * fs))
     time = run["time"]
     low, high, product = fs + 60e6, fs + 80e6, fs + 100e6
-    stop = time[-1]
-    start, stop = spectra.window([fs, low, high, product, SAMPLES_PER_PERIOD * fs], stop - WINDOW, stop)
+    start, stop = spectra.window([fs, low, high, product, SAMPLES_PER_PERIOD * fs], time[0], time[-1])
 
     def tone(node, frequency):
         return spectra.phasor(time, run[node], frequency, start, stop)

@@ -4,13 +4,27 @@
 .param offset=60e6
 * -20 dBm available from each 50 Ohm source tone
 .param vtone=0.0632
-* Tones start once the feedthrough at fs has been read with every tone off.
-.param tone_start=40n
 .param tedge=30p
+
+* settling
+* The tank's envelope settles with a time constant of 14 to 19 ns over the corners. The clock
+* feedthrough at fs builds up with it once the ring starts (about 2 ns), so it is read with every
+* tone off after about three time constants, and the notch after about seven, where its residue
+* is within 0.2 dB of the settled value.
+.param feedthrough_start=60n
+.param tone_start=80n
+.param settle=140n
+.param window=50n
+.param tstop={tone_start+settle+window}
 .csparam fs_value={fs}
+.csparam feedthrough_start_value={feedthrough_start}
+.csparam tone_start_value={tone_start}
+.csparam settle_value={settle}
+.csparam tstop_value={tstop}
 * 256 samples per fs period put every window edge on the sample grid
 .csparam sample_step={1/(256*fs)}
-.csparam tone_start_value={tone_start}
+.param max_step={1/(256*fs)}
+.csparam max_step_value={max_step}
 
 .include ../spice/stopnotch.spice
 
@@ -48,16 +62,17 @@ set num_threads=1
 * Keep trtol at 7: with XSPICE devices present ngspice drops it to 1.
 set xtrtol=7
 save v(src) v(pin) v(out) i(vdd)
-* Read the clock feedthrough from 15 to 40 ns, then let the tank settle for 60 ns.
-tran $&sample_step 150n 15n
+tran $&sample_step $&tstop_value $&feedthrough_start_value $&max_step_value
 linearize v(src) v(pin) v(out) i(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata notch.txt v(src) v(pin) v(out) i(vdd)
 echo "fs_hz = $&fs_value"
+echo "feedthrough_start_s = $&feedthrough_start_value"
 echo "tone_start_s = $&tone_start_value"
+echo "settle_s = $&settle_value"
 * analysis CPU time for the bench table
-rusage time
+rusage time traniter tranpoints
 .endc
 
 .end

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import spectra  # noqa: E402
 
 OFFSET = 60e6
-SETTLE = 60e-9
 SAMPLES_PER_PERIOD = 256
 
 
@@ -28,13 +27,17 @@ def bench_fs(folder):
     return deck_value(folder, "fs_hz")
 
 
-def figures(run, fs, tone_start, vdd):
-    """Rejection, loss, match and power, with the feedthrough at fs taken out of the notch tone."""
+def figures(run, fs, tone_start, settle, vdd):
+    """Rejection, loss, match and power, with the feedthrough at fs taken out of the notch tone.
+
+    The feedthrough is read with every tone off, from the first sample to tone_start, and the
+    tones from tone_start + settle to the end.
+    """
     grid = SAMPLES_PER_PERIOD * fs
     run = spectra.regrid(run, 1 / grid)
     time = run["time"]
     end = time[-1]
-    if tone_start - time[0] < 2 / fs or end - tone_start < SETTLE + 1 / fs:
+    if tone_start - time[0] < 2 / fs or end - tone_start < settle + 1 / fs:
         raise ValueError("the run does not cover the feedthrough and settling windows")
 
     # feedthrough at fs, whole fs periods before the tones start
@@ -43,7 +46,7 @@ def figures(run, fs, tone_start, vdd):
     leak_in = spectra.phasor(time, run["v(pin)"], fs, leak_start, tone_start)
 
     # tones, whole periods of each after settling
-    start, stop = spectra.window([fs - OFFSET, fs, fs + OFFSET, grid], tone_start + SETTLE, end)
+    start, stop = spectra.window([fs - OFFSET, fs, fs + OFFSET, grid], tone_start + settle, end)
 
     def tone(node, frequency):
         return spectra.phasor(time, run[node], frequency, start, stop)
@@ -76,7 +79,7 @@ def main():
         raise ValueError("SIGNOFF_VDD is not set")
     print(f"notch_post: reading the run in {folder}", file=sys.stderr)
     run = spectra.read_wrdata(folder / "notch.txt")
-    results = figures(run, bench_fs(folder), deck_value(folder, "tone_start_s"), vdd)
+    results = figures(run, bench_fs(folder), deck_value(folder, "tone_start_s"), deck_value(folder, "settle_s"), vdd)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
 

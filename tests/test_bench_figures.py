@@ -13,25 +13,40 @@ FS = 4e8
 SOURCE = 0.0632
 
 
-def notch_run(s21_low, s21_notch, s21_high, leak=1e-7, s11=(0.1, 0.2), current=-4e-3):
-    """A run as benches/notch.sp writes it, with chosen responses and clock feedthrough at fs."""
-    time = 15e-9 + np.arange(int(135e-9 * 256 * FS) + 1) / (256 * FS)
-    tone_start = 40e-9
-    on = time >= tone_start
+RING_START = 2e-9
+FEEDTHROUGH_START = 60e-9
+TONE_START = 80e-9
+SETTLE = 140e-9
+STOP = 270e-9
+
+
+def notch_run(s21_low, s21_notch, s21_high, leak=1e-7, s11=(0.1, 0.2), current=-4e-3,
+              tau=None, notch_start=None):
+    """A run as benches/notch.sp writes it, with chosen responses and clock feedthrough at fs.
+
+    With tau given, the feedthrough builds up from the ring start and the notch residue moves
+    from notch_start to s21_notch, both with that envelope time constant.
+    """
+    time = FEEDTHROUGH_START + np.arange(int((STOP - FEEDTHROUGH_START) * 256 * FS) + 1) / (256 * FS)
+    on = time >= TONE_START
+    building = np.ones_like(time) if tau is None else 1 - np.exp(-(time - RING_START) / tau)
     source = np.zeros_like(time)
-    out = leak * np.cos(2 * np.pi * FS * time + 1.0)
+    out = leak * building * np.cos(2 * np.pi * FS * time + 1.0)
     pin = np.zeros_like(time)
     for frequency, s21, reflection in ((FS - 6e7, s21_low, s11[0]), (FS, s21_notch, 0.9), (FS + 6e7, s21_high, s11[1])):
         wave = SOURCE * np.cos(2 * np.pi * frequency * time)
+        response = s21
+        if frequency == FS and tau is not None:
+            response = s21 + (notch_start - s21) * np.exp(-(time - TONE_START) / tau)
         source += np.where(on, wave, 0)
-        out += np.where(on, s21 / 2 * wave, 0)
+        out += np.where(on, response / 2 * wave, 0)
         pin += np.where(on, (1 + reflection) / 2 * wave, 0)
-    return {"time": time, "v(src)": source, "v(pin)": pin, "v(out)": out, "i(vdd)": np.full_like(time, current)}, tone_start
+    return {"time": time, "v(src)": source, "v(pin)": pin, "v(out)": out, "i(vdd)": np.full_like(time, current)}, TONE_START
 
 
-def figures(*responses, **options):
+def figures(*responses, settle=SETTLE, **options):
     run, start = notch_run(*responses, **options)
-    return notch_post.figures(run, FS, start, 1.2)
+    return notch_post.figures(run, FS, start, settle, 1.2)
 
 
 def test_notch_known_answer():
@@ -58,11 +73,28 @@ def test_feedthrough_is_taken_out():
     assert leaky["feedthrough_to_notch_db"] == pytest.approx(20 * np.log10(0.001 / (0.056 / 2 * SOURCE)), abs=0.01)
 
 
+def test_decaying_notch_is_read_settled():
+    # A residue that starts ten times deeper than it settles, tau = 19 ns as at the slowest corner
+    settled = figures(1, 0.05, 1)
+    decaying = figures(1, 0.05, 1, tau=19e-9, notch_start=0.5, leak=1e-9)
+    assert decaying["rejection_db"] == pytest.approx(settled["rejection_db"], abs=0.2)
+    early = figures(1, 0.05, 1, tau=19e-9, notch_start=0.5, leak=1e-9, settle=40e-9)
+    assert early["rejection_db"] < settled["rejection_db"] - 1.0
+
+
+def test_settling_feedthrough_is_taken_out():
+    # Feedthrough as large as the residue, still building up when the ring has run 60 ns
+    clean = figures(1, 0.05, 1, tau=19e-9, notch_start=0.05, leak=1e-9)
+    leaky = figures(1, 0.05, 1, tau=19e-9, notch_start=0.05, leak=0.05 / 2 * SOURCE)
+    assert leaky["rejection_db"] == pytest.approx(clean["rejection_db"], abs=0.2)
+    assert leaky["feedthrough_to_notch_db"] == pytest.approx(0.0, abs=0.5)
+
+
 def test_short_run_fails():
     run, start = notch_run(1, 0.1, 1)
-    short = {name: values[:3000] for name, values in run.items()}
+    short = {name: values[:20000] for name, values in run.items()}
     with pytest.raises(ValueError):
-        notch_post.figures(short, FS, start, 1.2)
+        notch_post.figures(short, FS, start, SETTLE, 1.2)
 
 
 def test_missing_log_fails(tmp_path):
