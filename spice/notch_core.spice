@@ -18,24 +18,4 @@ XMUX A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 RFIN RFOUT
 + PLATE_SEL8 PLATE_SEL9 PLATE_SEL10 PLATE_SEL11 PLATE_SEL12 PLATE_SEL13 PLATE_SEL14 PLATE_SEL15
 + PORT_SEL0 PORT_SEL1 FORCE_P FORCE_N SENSE_P SENSE_N VDD VSS test_mux
 
-* plate wiring, estimated until the core is drawn
-* The MIM bottom plate (B side) sits over substrate: about 85 fF of area and fringe
-* for four 51.5 um units, plus the spine wire. The A side carries only its wire.
-CWA0 A0 VSS 30f
-CWA1 A1 VSS 30f
-CWA2 A2 VSS 30f
-CWA3 A3 VSS 30f
-CWA4 A4 VSS 30f
-CWA5 A5 VSS 30f
-CWA6 A6 VSS 30f
-CWA7 A7 VSS 30f
-CWB0 B0 VSS 110f
-CWB1 B1 VSS 110f
-CWB2 B2 VSS 110f
-CWB3 B3 VSS 110f
-CWB4 B4 VSS 110f
-CWB5 B5 VSS 110f
-CWB6 B6 VSS 110f
-CWB7 B7 VSS 110f
-
 .ends notch_core

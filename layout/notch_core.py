@@ -1,0 +1,683 @@
+#!/usr/bin/env python3
+# Notch core layout
+
+import os
+import sys
+from pathlib import Path
+
+# Switch and capacitor unit, the sizes that may still move for margin
+SWITCH_WIDTH = 120.0
+SWITCH_FINGERS = 30
+SWITCH_LENGTH = 0.13
+UNIT_SIZE = 51.5
+
+# Array and spine pitches; the column gap holds the phase line
+PITCH_X = UNIT_SIZE + 8.5
+ROW_GAP = 3.0
+SPINE = 108.0
+PATHS = 8
+
+# Sheet resistances (Ohm/sq) and via resistances (Ohm/via), from the kit's sg13g2_typ.itf
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+         "TopMetal1": 0.018, "TopMetal2": 0.011, "GatPoly": 7.0}
+VIA_OHMS = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+          "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
+          "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+          "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+# Via size, space and the metal enclosure kept around an array
+VIA_RULE = {"Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06), "Via3": (0.19, 0.29, 0.06),
+            "Via4": (0.19, 0.29, 0.06), "TopVia1": (0.42, 0.42, 0.45), "TopVia2": (0.9, 1.06, 0.55)}
+
+# Band tracks, in the upper half; the lower half holds the mirror image
+TRACK_M3 = {"VSS": 0.8, "VDD": 2.4, "FORCE_P": 4.0, "SENSE_P": 5.6, "SENSE_N": 7.2, "FORCE_N": 8.8}
+TRACK_M3_WIDTH = 1.0
+TRACK_M4_FIRST, TRACK_M4_PITCH, TRACK_M4_WIDTH = 10.5, 0.9, 0.4
+BUS_LOW, BUS_HIGH = 2.5, SPINE / 2 - 0.5
+
+# TopMetal2 wider than 30 um needs slits, so each bus is two strips bridged at every port pad
+BUS_STRIP = 23.5
+
+# Tile rails, devices and switch heights in the upper half
+RAILS = {"PF": 19.5, "PS": 20.4, "NS": 21.3, "SEL": 22.2, "SELB": 23.1}
+RAIL_WIDTH = 0.4
+DEVICE_Y = 24.6
+SWITCH_Y = 31.5
+
+# Switch cell
+EXTENSION = 0.3
+BAR = 13.0
+GATE_X = 1.2
+A_STRAP_END = 16.0
+B_STRAP_START = UNIT_SIZE - A_STRAP_END
+
+# Left and right ends
+LEFT = -40.0
+BIAS_X = PATHS * PITCH_X - 2.0
+TRACK_RIGHT = BIAS_X + 14.0
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+class Core:
+    def __init__(self):
+        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+        sys.path[0:0] = [str(pdk), str(pdk / "pycell4klayout-api/source/python")]
+        import klayout.db as db
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.db = db
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("notch_core")
+        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.trans = db.DCplxTrans()
+        self.cells = {}
+
+    def frame(self, trans):
+        self.trans = trans
+
+    def box(self, layer, x0, y0, x1, y1, cell=None):
+        db = self.db
+        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)).transformed(self.trans)
+        (cell or self.top).shapes(self.layer[layer]).insert(shape)
+        return shape
+
+    def pcell(self, name, x, y, rotation=0, **params):
+        db = self.db
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+            if cell is None:
+                sys.exit(f"notch_core: the kit's PCell {name} was not found")
+            self.cells[key] = cell
+        cell = self.cells[key]
+        place = self.trans * db.DCplxTrans(1, rotation, False, x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), place))
+        return cell
+
+    def vias(self, via, x0, y0, x1, y1, cell=None):
+        size, space, inset = VIA_RULE[via]
+        x0, x1 = min(x0, x1) + inset, max(x0, x1) - inset
+        y0, y1 = min(y0, y1) + inset, max(y0, y1) - inset
+        pitch = size + space
+        columns = int((x1 - x0 - size) / pitch + 1e-9) + 1
+        rows = int((y1 - y0 - size) / pitch + 1e-9) + 1
+        if columns < 1 or rows < 1 or x1 - x0 < size or y1 - y0 < size:
+            sys.exit(f"notch_core: no room for {via} in {x0:.3f},{y0:.3f},{x1:.3f},{y1:.3f}")
+        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(via, x, y, x + size, y + size, cell=cell)
+        return columns * rows
+
+    def stack(self, x0, y0, x1, y1, low, high, metals=True):
+        """Metals from low to high over one rectangle, with full via arrays between them."""
+        first, last = METALS.index(low), METALS.index(high)
+        counts = {}
+        for level in range(first, last + 1):
+            if metals:
+                self.box(METALS[level], x0, y0, x1, y1)
+            if level < last:
+                counts[VIAS[level]] = self.vias(VIAS[level], x0, y0, x1, y1)
+        return counts
+
+    def single_via(self, via, x, y):
+        size = VIA_RULE[via][0]
+        self.box(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y, half=0.3):
+        db = self.db
+        number = LAYERS[layer][0]
+        pin = self.layout.layer(number, 2)
+        point = self.trans * db.DPoint(x, y)
+        self.top.shapes(pin).insert(db.DBox(point.x - half, point.y - half, point.x + half, point.y + half))
+        self.top.shapes(pin).insert(db.DText(text, db.DTrans(point.x, point.y)))
+
+
+# Switch cell, drawn unrotated: fingers vertical, plate strips up to the top bar, port strips down
+def switch_cell(core, total=SWITCH_WIDTH, fingers=SWITCH_FINGERS, name="switch"):
+    db = core.db
+    finger = total / fingers
+    if abs(finger * 100 - round(finger * 100)) > 1e-6:
+        sys.exit(f"notch_core: a finger of {finger:.4f} um is off the 10 nm grid; choose the width to suit the finger count")
+    cell = core.layout.create_cell(name)
+    device = core.layout.create_cell("nmos", "SG13_dev", {"w": um(total), "l": um(SWITCH_LENGTH), "ng": str(fingers)})
+    if device is None:
+        sys.exit("notch_core: the kit's nmos PCell was not found")
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DCplxTrans()))
+    strips = sorted((shape.dbbox() for shape in device.shapes(core.layer["Metal1"]).each()),
+                    key=lambda strip: strip.left)
+    if len(strips) != fingers + 1:
+        sys.exit(f"notch_core: the nmos PCell drew {len(strips)} strips for {fingers} fingers")
+    width = device.dbbox_per_layer(core.layer["Activ"]).right
+
+    saved, core.trans = core.trans, db.DCplxTrans()
+    box = lambda layer, *corners: core.box(layer, *corners, cell=cell)  # noqa: E731
+
+    # Widen every strip; plate strips run up to their bar, port strips down
+    # The strips stay on Metal1 alone: a Metal2 copy halved their resistance (0.19 Ohm a path)
+    # but added 150 fF between each port and the plates.
+    for index, strip in enumerate(strips):
+        x0, x1 = strip.center().x - 0.105, strip.center().x + 0.105
+        box("Metal1", x0, 0.0, x1, finger)
+        if index % 2 == 0:
+            box("Metal1", x0, finger - 0.1, x1, finger + EXTENSION + 0.1)
+        else:
+            box("Metal1", x0, -EXTENSION - 0.1, x1, 0.1)
+
+    # Join the fingers with poly straps at both ends
+    box("GatPoly", -GATE_X, finger + 0.18, width, finger + 1.18)
+    box("GatPoly", -GATE_X, -1.18, width, -0.18)
+    for y in (finger + 0.68, -0.68):
+        box("Cont", -1.03, y - 0.08, -0.87, y + 0.08)
+    box("Metal1", -GATE_X, -1.18, -0.7, finger + 1.18)
+
+    # Double the gate line on Metal2
+    box("Metal2", -GATE_X, -1.18, -0.7, finger + 1.18)
+    pitch = 0.48
+    y = -1.0
+    gate_vias = 0
+    while y + 0.19 <= finger + 1.0:
+        box("Via1", -1.045, y, -0.855, y + 0.19)
+        y += pitch
+        gate_vias += 1
+
+    # Stack both bars to Metal5 and TopVia1
+    counts = {}
+    for name, (y0, y1) in {"plate": (finger + EXTENSION, finger + EXTENSION + BAR),
+                           "port": (-EXTENSION - BAR, -EXTENSION)}.items():
+        for level in range(5):
+            box(METALS[level], 0, y0, width, y1)
+        for via in VIAS[:5]:
+            counts[(name, via)] = core.vias(via, 0, y0, width, y1, cell=cell)
+    core.trans = saved
+    return cell, width, finger, strips, counts, gate_vias
+
+
+# Small transistor with its gate strap and contact on the left, above the active
+def small_mos(core, kind, x, y, width, fingers=1):
+    core.pcell(kind, x, y, w=um(width), l=um(0.13), ng=str(fingers))
+    finger = width / fingers
+    last = x + 0.51 * fingers - 0.04
+    core.box("GatPoly", x - 1.05, y + finger + 0.18, last, y + finger + 0.68)
+    core.box("GatPoly", x - 1.05, y + finger + 0.18, x - 0.45, y + finger + 0.78)
+    core.box("Cont", x - 0.83, y + finger + 0.40, x - 0.67, y + finger + 0.56)
+    core.box("Metal1", x - 0.9, y + finger + 0.33, x - 0.6, y + finger + 0.63)
+    core.single_via("Via1", x - 0.75, y + finger + 0.48)
+    strips = [x + 0.51 * index + 0.15 for index in range(fingers + 1)]
+    return {"gate": (x - 0.75, y + finger + 0.48), "strips": strips, "top": y + finger}
+
+
+# Devices side by side, each gate stub clear of the strips before it
+class Row:
+    def __init__(self, core, y, x):
+        self.core, self.y, self.cursor = core, y, x
+
+    def mos(self, kind, width, fingers=1):
+        x = self.cursor + 1.25
+        device = small_mos(self.core, kind, x, self.y, width, fingers)
+        self.cursor = device["strips"][-1] + 0.15
+        return device
+
+    def tap(self, kind):
+        x = self.cursor + 1.0
+        if kind == "ntap1":
+            self.core.pcell(kind, x, self.y, w=um(1.0), l=um(1.0))
+            centre, size = 0.5, 1.0
+        else:
+            self.core.pcell(kind, x, self.y)
+            centre, size = 0.39, 0.78
+        self.core.single_via("Via1", x + centre, self.y + centre)
+        self.cursor = x + size
+        return x + centre
+
+    def skip(self, space):
+        self.cursor += space
+        return self.cursor
+
+
+# Vertical Metal2 stub from a point to a rail or track of the upper half
+def stub(core, x, y_from, target, width=0.29):
+    layer, y_to = target
+    half = width / 2
+    low, high = min(y_from, y_to), max(y_from, y_to)
+    core.box("Metal2", x - half, low - 0.15, x + half, high + 0.15)
+    core.single_via("Via2", x, y_to)
+    if layer == "Metal4":
+        core.box("Metal3", x - half, y_to - 0.25, x + half, y_to + 0.25)
+        core.single_via("Via3", x, y_to)
+
+
+def strip_pad(core, x, y):
+    core.box("Metal1", x - 0.145, y, x + 0.145, y + 0.29)
+    core.single_via("Via1", x, y + 0.145)
+    return y + 0.145
+
+
+def rail(name):
+    return ("Metal3", RAILS[name] + RAIL_WIDTH / 2)
+
+
+def track(net):
+    return ("Metal3", TRACK_M3[net])
+
+
+def select_track(index):
+    return ("Metal4", TRACK_M4_FIRST + TRACK_M4_PITCH * index)
+
+
+def draw_rails(core, spans):
+    for name, (x0, x1) in spans.items():
+        core.box("Metal3", x0 - 0.3, RAILS[name], x1 + 0.3, RAILS[name] + RAIL_WIDTH)
+
+
+# TopMetal1 pad over the port bar, stretched down past the tile for more TopVia2
+def port_pad(port):
+    return (port[0] - 0.5, DEVICE_Y, port[1] + 0.5, SPINE / 2 - 1.6)
+
+
+# One half of a column: switch, its mux tile, its port pad; upper frame, select on track `select`
+def draw_half(core, switch, select):
+    cell, width, finger, _, _, _ = switch
+    db = core.db
+
+    # Place the switch, plate bar on the left and port bar on the right
+    origin_x = 1.2 + BAR + EXTENSION + finger
+    core.top.insert(db.DCellInstArray(cell.cell_index(), core.trans * db.DCplxTrans(1, 90, False, origin_x, SWITCH_Y)))
+    plate = (origin_x - finger - EXTENSION - BAR, origin_x - finger - EXTENSION)
+    port = (origin_x + EXTENSION, origin_x + EXTENSION + BAR)
+    if plate[1] + 0.9 > A_STRAP_END or port_pad(port)[0] - 1.64 < A_STRAP_END or port_pad(port)[2] + 1.64 > B_STRAP_START:
+        sys.exit("notch_core: the switch and its port pad no longer fit between the plate straps")
+    if SWITCH_Y + width > SPINE / 2 - 1.8:
+        sys.exit("notch_core: the switch runs into the capacitor units")
+
+    # Land the port bar on its TopMetal1 pad and the bus
+    core.box("TopMetal1", *port_pad(port))
+    core.vias("TopVia2", *port_pad(port))
+
+    # Gate line up to Metal3
+    gate = (origin_x - finger - 1.18, origin_x + 1.18)
+    core.box("Metal2", gate[0], SWITCH_Y - 1.2, gate[1], SWITCH_Y - 0.7)
+    x = gate[0] + 0.3
+    while x + 0.19 <= gate[1] - 0.3:
+        core.box("Via2", x, SWITCH_Y - 1.045, x + 0.19, SWITCH_Y - 0.855)
+        x += 0.48
+
+    # Place the mux tile: NMOS group, substrate tie, PMOS group in one well
+    y = DEVICE_Y
+    spans = {}
+
+    def to_rail(name, x, y_from, **options):
+        stub(core, x, y_from, rail(name), **options)
+        low, high = spans.get(name, (x, x))
+        spans[name] = (min(low, x), max(high, x))
+
+    row = Row(core, y, 4.5)
+    force_n = row.mos("nmos", 12.0, 4)
+    sense_plate_n = row.mos("nmos", 1.0)
+    sense_port_n = row.mos("nmos", 1.0)
+    inverter_n = row.mos("nmos", 0.5)
+    tie = row.tap("ptap1")
+    select_x = row.skip(0.9)
+    well = row.skip(0.7)
+    inverter_p = row.mos("pmos", 1.0)
+    force_p = row.mos("pmos", 1.0)
+    sense_plate_p = row.mos("pmos", 0.5)
+    sense_port_p = row.mos("pmos", 0.5)
+    well_tie = row.tap("ntap1")
+    core.box("NWell", well, y - 0.9, row.cursor + 0.2, y + 2.5)
+    if row.cursor > port[1] - 1.0:
+        sys.exit(f"notch_core: the mux tile ({row.cursor:.2f} um) runs into the port tap")
+
+    # Wire the force gate, FORCE_P on the outer strips
+    for index, x in enumerate(force_n["strips"]):
+        y_pad = strip_pad(core, x, y + 0.02)
+        if index % 2 == 0:
+            stub(core, x, y_pad, track("FORCE_P"))
+        else:
+            to_rail("PF", x, y_pad)
+    x0, x1 = force_p["strips"]
+    to_rail("PF", x0, strip_pad(core, x0, y + 0.02))
+    stub(core, x1, strip_pad(core, x1, y + 0.02), track("FORCE_P"))
+
+    # Wire the sense gates, plate to SENSE_P and port to SENSE_N
+    for device, local, remote in ((sense_plate_n, "PS", "SENSE_P"), (sense_plate_p, "PS", "SENSE_P"),
+                                  (sense_port_n, "NS", "SENSE_N"), (sense_port_p, "NS", "SENSE_N")):
+        x0, x1 = device["strips"]
+        to_rail(local, x0, strip_pad(core, x0, y + 0.02))
+        stub(core, x1, strip_pad(core, x1, y + 0.02), track(remote))
+
+    # Wire the inverter
+    for device, supply in ((inverter_n, "VSS"), (inverter_p, "VDD")):
+        x0, x1 = device["strips"]
+        to_rail("SELB", x0, strip_pad(core, x0, y + 0.02))
+        stub(core, x1, strip_pad(core, x1, y + 0.02), track(supply))
+
+    # Wire the gates
+    for device in (force_n, sense_plate_n, sense_port_n, inverter_n, inverter_p):
+        to_rail("SEL", *device["gate"])
+    for device in (force_p, sense_plate_p, sense_port_p):
+        to_rail("SELB", *device["gate"])
+
+    # Tie the taps
+    stub(core, tie, y + 0.39, track("VSS"))
+    stub(core, well_tie, y + 0.5, track("VDD"))
+
+    # Take the select from its track
+    to_rail("SEL", select_x, RAILS["SEL"] + RAIL_WIDTH / 2)
+    stub(core, select_x, RAILS["SEL"] + RAIL_WIDTH / 2, select_track(select))
+
+    # Tap force and sense at the switch's own bars
+    to_rail("PF", plate[0] + 0.35, SWITCH_Y + 0.2, width=0.5)
+    to_rail("PS", plate[0] + 1.1, SWITCH_Y + 0.2)
+    to_rail("NS", port[1] - 0.4, SWITCH_Y + 0.2)
+    draw_rails(core, spans)
+    return plate, port, gate
+
+
+# Port force gate and its inverter, at the left end; upper frame
+def draw_port_tile(core, select):
+    y = DEVICE_Y
+    spans = {}
+
+    def to_rail(name, x, y_from):
+        stub(core, x, y_from, rail(name))
+        low, high = spans.get(name, (x, x))
+        spans[name] = (min(low, x), max(high, x))
+
+    row = Row(core, y, -32.0)
+    force_n = row.mos("nmos", 16.0, 4)
+    inverter_n = row.mos("nmos", 0.5)
+    tie = row.tap("ptap1")
+    select_x = row.skip(0.9)
+    well = row.skip(0.7)
+    inverter_p = row.mos("pmos", 1.0)
+    force_p = row.mos("pmos", 4.0, 2)
+    well_tie = row.tap("ntap1")
+    core.box("NWell", well, y - 0.9, row.cursor + 0.2, y + 3.2)
+
+    # Stack the port pad up to TopMetal2 above the devices
+    pad = (-32.5, 33.0, force_p["strips"][-1] + 0.5, 45.0)
+    core.stack(*pad, "Metal2", "TopMetal1")
+    core.vias("TopVia2", *pad)
+
+    # Run port strips up to the pad, FORCE_N strips down to the track
+    for device in (force_n, force_p):
+        for index, x in enumerate(device["strips"]):
+            if index % 2 == 1:
+                y_top = device["top"] - 0.31
+                strip_pad(core, x, y_top)
+                core.box("Metal2", x - 0.145, y_top, x + 0.145, pad[1] + 0.5)
+            else:
+                stub(core, x, strip_pad(core, x, y + 0.02), track("FORCE_N"))
+
+    # Wire the inverter
+    for device, supply in ((inverter_n, "VSS"), (inverter_p, "VDD")):
+        x0, x1 = device["strips"]
+        to_rail("SELB", x0, strip_pad(core, x0, y + 0.02))
+        stub(core, x1, strip_pad(core, x1, y + 0.02), track(supply))
+    for device in (force_n, inverter_n, inverter_p):
+        to_rail("SEL", *device["gate"])
+    to_rail("SELB", *force_p["gate"])
+
+    # Tie the taps and take the select
+    stub(core, tie, y + 0.39, track("VSS"))
+    stub(core, well_tie, y + 0.5, track("VDD"))
+    to_rail("SEL", select_x, RAILS["SEL"] + RAIL_WIDTH / 2)
+    stub(core, select_x, RAILS["SEL"] + RAIL_WIDTH / 2, select_track(select))
+    draw_rails(core, spans)
+
+
+def main():
+    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/notch_core.gds")
+    core = Core()
+    db = core.db
+    switch = switch_cell(core)
+    _, width, finger, strips, bar_vias, gate_vias = switch
+    unit_top = SPINE / 2 + 2 * UNIT_SIZE + ROW_GAP
+    core_top = unit_top + 0.6
+
+    # Place the capacitor units, two above and two below the spine in each column
+    for column in range(PATHS):
+        x = column * PITCH_X
+        for sign in (1, -1):
+            core.frame(db.DCplxTrans(1, 0, sign < 0, x, 0))
+            for row in range(2):
+                core.pcell("cmim", 0, SPINE / 2 + row * (UNIT_SIZE + ROW_GAP), w=um(UNIT_SIZE), l=um(UNIT_SIZE))
+            core.box("Metal5", -0.6, SPINE / 2 - 0.6, UNIT_SIZE + 0.6, unit_top + 0.6)
+            core.box("TopMetal1", 0.55, SPINE / 2 + UNIT_SIZE - 0.6, UNIT_SIZE - 0.55,
+                     SPINE / 2 + UNIT_SIZE + ROW_GAP + 0.6)
+        core.frame(db.DCplxTrans(1, 0, False, x, 0))
+
+        # Cross the spine with the plate straps, A on TopMetal1, B on Metal5 and TopMetal1
+        core.box("TopMetal1", 0.55, -SPINE / 2 - 1.0, A_STRAP_END, SPINE / 2 + 1.0)
+        core.box("Metal5", B_STRAP_START, -SPINE / 2, UNIT_SIZE + 0.6, SPINE / 2)
+        core.box("TopMetal1", B_STRAP_START, -SPINE / 2 + 1.45, UNIT_SIZE - 0.55, SPINE / 2 - 1.45)
+        core.vias("TopVia1", B_STRAP_START, -SWITCH_Y + 1.0, UNIT_SIZE - 0.55, SPINE / 2 - 1.45)
+
+        # Draw S1 in the upper half and S2 as its point image in the lower half
+        core.frame(db.DCplxTrans(1, 0, False, x, 0))
+        plate, port, gate = draw_half(core, switch, column)
+        core.frame(db.DCplxTrans(1, 180, False, x + UNIT_SIZE, 0))
+        draw_half(core, switch, column)
+
+        # Run the phase line down the gap on TopMetal1, then on Metal3 and Metal4 to each gate
+        core.frame(db.DCplxTrans(1, 0, False, x, 0))
+        gap = (-7.0, -1.5)
+        run_y = (SWITCH_Y - 2.6, SWITCH_Y - 0.65)
+        core.box("TopMetal1", gap[0], -run_y[1] - 0.5, gap[1], core_top)
+        lower_gate = (UNIT_SIZE - gate[1], UNIT_SIZE - gate[0])
+        for sign, end in ((1, gate[1]), (-1, lower_gate[1])):
+            low, high = sorted((sign * (run_y[0] - 0.5), sign * (run_y[1] + 0.5)))
+            core.stack(gap[0], low, gap[1], high, "Metal3", "TopMetal1")
+            low, high = sorted((sign * run_y[0], sign * run_y[1]))
+            core.stack(gap[1], low, end, high, "Metal3", "Metal4")
+        core.label("TopMetal1", f"PHASE{column}", (gap[0] + gap[1]) / 2, core_top - 1.0)
+
+    # Draw the port force gates at the left end, RFOUT's as the mirror image
+    core.frame(db.DCplxTrans())
+    draw_port_tile(core, 8)
+    core.frame(db.DCplxTrans(1, 0, True, 0, 0))
+    draw_port_tile(core, 8)
+
+    # Draw the band tracks of both halves, joined at the left end
+    core.frame(db.DCplxTrans())
+    for sign in (1, -1):
+        for net, y in TRACK_M3.items():
+            right = BIAS_X + 28.0 if (net == "VSS" and sign > 0) else TRACK_RIGHT
+            core.box("Metal3", LEFT, sign * y - TRACK_M3_WIDTH / 2, right, sign * y + TRACK_M3_WIDTH / 2)
+        for index in range(9):
+            y = sign * (TRACK_M4_FIRST + TRACK_M4_PITCH * index)
+            core.box("Metal4", LEFT, y - TRACK_M4_WIDTH / 2, TRACK_RIGHT, y + TRACK_M4_WIDTH / 2)
+    for index, (net, y) in enumerate(TRACK_M3.items()):
+        x = -39.0 + 0.8 * index
+        core.box("Metal2", x - 0.2, -y - 0.3, x + 0.2, y + 0.3)
+        core.single_via("Via2", x, y)
+        core.single_via("Via2", x, -y)
+        core.label("Metal3", net, LEFT + 0.4, y)
+    for index in range(8):
+        core.label("Metal4", f"PLATE_SEL{index}", LEFT + 0.4, TRACK_M4_FIRST + TRACK_M4_PITCH * index, 0.15)
+        core.label("Metal4", f"PLATE_SEL{index + 8}", LEFT + 0.4, -(TRACK_M4_FIRST + TRACK_M4_PITCH * index), 0.15)
+    core.label("Metal4", "PORT_SEL0", LEFT + 0.4, TRACK_M4_FIRST + TRACK_M4_PITCH * 8, 0.15)
+    core.label("Metal4", "PORT_SEL1", LEFT + 0.4, -(TRACK_M4_FIRST + TRACK_M4_PITCH * 8), 0.15)
+
+    # Draw the port buses on TopMetal2, labelled at the middle of the array
+    bus_left, bus_right = -33.5, BIAS_X + 16.5
+    middle = ((PATHS // 2 - 1) * PITCH_X + UNIT_SIZE + (PATHS // 2) * PITCH_X) / 2
+    ends = [(-32.5, -19.0), (BIAS_X + 11.9, BIAS_X + 15.9)]
+    upper = [(column * PITCH_X + port[0] - 0.5, column * PITCH_X + port[1] + 0.5) for column in range(PATHS)]
+    lower = [(column * PITCH_X + UNIT_SIZE - port[1] - 0.5, column * PITCH_X + UNIT_SIZE - port[0] + 0.5)
+             for column in range(PATHS)]
+    for sign, bridges in ((1, ends + upper), (-1, ends + lower)):
+        core.frame(db.DCplxTrans(1, 0, sign < 0, 0, 0))
+        core.box("TopMetal2", bus_left, BUS_LOW, bus_right, BUS_LOW + BUS_STRIP)
+        core.box("TopMetal2", bus_left, BUS_HIGH - BUS_STRIP, bus_right, BUS_HIGH)
+        for x0, x1 in bridges:
+            core.box("TopMetal2", x0, BUS_LOW, x1, BUS_HIGH)
+    core.frame(db.DCplxTrans())
+    core.label("TopMetal2", "RFIN", middle, BUS_HIGH - BUS_STRIP / 2, 1.0)
+    core.label("TopMetal2", "RFOUT", middle, -(BUS_HIGH - BUS_STRIP / 2), 1.0)
+
+    draw_bias(core)
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    core.layout.write(str(output))
+    bbox = core.top.dbbox()
+    print(f"notch_core: wrote {output}, {bbox.width():.1f} x {bbox.height():.1f} um = "
+          f"{bbox.width() * bbox.height() / 1e6:.4f} mm2")
+    report(core, switch, middle, plate, port, gate, core_top)
+
+
+# Bias: rppd divider and feeds at the right end, MIM decoupling above and below
+def draw_bias(core):
+    db = core.db
+    left = BIAS_X
+    core.frame(db.DCplxTrans())
+    bottom = 21.0
+    resistors = []
+    for index, length in enumerate((26.0, 26.0, 26.0, 26.0, 11.2)):
+        x = left + 2.5 * index
+        core.pcell("rppd", x, bottom, w=um(1.0), l=um(length))
+        resistors.append((x, x + 1.0, bottom - 0.28, bottom + length + 0.28))
+    feed_x = left + 12.5
+    core.pcell("rppd", feed_x, bottom, w=um(0.5), l=um(11.5))
+    core.frame(db.DCplxTrans(1, 0, True, 0, 0))
+    core.pcell("rppd", feed_x, bottom, w=um(0.5), l=um(11.5))
+    core.frame(db.DCplxTrans())
+
+    # Chain the divider with Metal1 jumpers
+    def jumper(first, second, top):
+        y = resistors[first][3] if top else resistors[first][2]
+        core.box("Metal1", resistors[first][0] + 0.02, y - 0.15, resistors[second][1] - 0.02, y + 0.15)
+
+    jumper(0, 1, True)
+    jumper(1, 2, False)
+    jumper(2, 3, True)
+    core.box("Metal1", resistors[3][0] + 0.02, bottom - 0.43, feed_x + 0.48, bottom - 0.13)
+
+    # Feed the divider from the band tracks
+    stub(core, left + 0.5, bottom - 0.28, track("VDD"))
+    core.single_via("Via1", left + 0.5, bottom - 0.28)
+    top_of_five = resistors[4][3]
+    core.single_via("Via1", left + 10.5, top_of_five)
+    stub(core, left + 10.5, top_of_five, track("VSS"))
+
+    # Stack the feed ends up to the port buses
+    for sign in (1, -1):
+        core.frame(db.DCplxTrans(1, 0, sign < 0, 0, 0))
+        y = bottom + 11.5 + 0.28
+        core.box("Metal1", feed_x + 0.02, y - 0.15, feed_x + 0.48, 34.5)
+        core.stack(feed_x - 0.2, 34.0, feed_x + 3.0, 37.6, "Metal1", "TopMetal1")
+        core.vias("TopVia2", feed_x - 0.4, 33.8, feed_x + 3.2, 37.8)
+        core.box("TopMetal1", feed_x - 0.4, 33.8, feed_x + 3.2, 37.8)
+    core.frame(db.DCplxTrans())
+
+    # Carry VB across the spine to the decoupling plates
+    x = feed_x + 0.25
+    for sign in (1, -1):
+        core.single_via("Via1", x, sign * (bottom - 0.28))
+    core.box("Metal2", x - 0.2, -(bottom - 0.1), x + 0.2, bottom - 0.1)
+    core.box("Metal2", x - 0.2, -3.3, left + 19.0, -2.7)
+    core.stack(left + 18.0, -4.5, left + 21.0, -1.5, "Metal2", "TopMetal1")
+    for sign in (1, -1):
+        core.frame(db.DCplxTrans(1, 0, sign < 0, 0, 0))
+        core.pcell("cmim", left + 2.0, SPINE / 2, w=um(45.0), l=um(45.0))
+    core.frame(db.DCplxTrans())
+    core.box("TopMetal1", left + 18.0, -SPINE / 2 - 1.0, left + 21.0, SPINE / 2 + 1.0)
+    core.box("Metal5", left + 24.0, -SPINE / 2, left + 28.0, SPINE / 2)
+    core.stack(left + 24.0, 0.3, left + 28.0, 1.3, "Metal3", "Metal5", metals=False)
+    core.box("Metal4", left + 24.0, 0.3, left + 28.0, 1.3)
+
+
+def report(core, switch, middle, plate, port, gate, core_top):
+    _, width, finger, strips, bar_vias, gate_vias = switch
+    print("notch_core: sheet and via resistances from the kit's sg13g2_typ.itf (typical)")
+
+    # Weigh each piece of a path by the share of the path current in it
+    stack_port = sum(VIA_OHMS[via] / bar_vias[("port", via)] for via in VIAS[:5])
+    stack_plate = sum(VIA_OHMS[via] / bar_vias[("plate", via)] for via in VIAS[:5])
+    topvia2 = VIA_OHMS["TopVia2"] / _count(port_pad(port), "TopVia2")
+    strips_in = SHEET["Metal1"] * (finger / 0.21) / 3
+    strips_out = SHEET["Metal1"] * (EXTENSION / 0.21)
+    strip_port = (strips_in + strips_out) / (SWITCH_FINGERS // 2)
+    strip_plate = (strips_in + strips_out) / (SWITCH_FINGERS // 2 + 1)
+    bus_width = 2 * BUS_STRIP
+    plate_center = SWITCH_Y + width / 2
+    strap_width = A_STRAP_END - 0.55
+    near = SHEET["TopMetal1"] * (SPINE / 2 + 0.55 - plate_center) / strap_width
+    far = SHEET["TopMetal1"] * (SPINE / 2 + 0.55 + plate_center) / strap_width
+    b_sheet = 1 / (1 / SHEET["TopMetal1"] + 1 / SHEET["Metal5"])
+    near_b = b_sheet * (SPINE / 2 + 0.55 - plate_center) / strap_width
+    far_b = b_sheet * (SPINE / 2 + 0.55 + plate_center) / strap_width
+    plate_a = (near + far) / 4
+    plate_b = (near_b + far_b) / 4
+    bridge = SHEET["TopMetal1"] * (ROW_GAP + 1.1) / (UNIT_SIZE - 1.1) / 16 * 2
+    bridge_b = SHEET["Metal5"] * 1.0 / 16 * 2
+
+    print("notch_core: resistance per path (Ohm), port to port through both switches, typical sheet values")
+    print("  path  RFIN bus  RFOUT bus  stacks  plates  wires  finger metal  with fingers")
+    wires_all, totals = [], []
+    for column in range(PATHS):
+        x = column * PITCH_X
+        upper_pad = x + (port[0] + port[1]) / 2
+        lower_pad = x + UNIT_SIZE - (port[0] + port[1]) / 2
+        bus_in = SHEET["TopMetal2"] * abs(upper_pad - middle) / bus_width
+        bus_out = SHEET["TopMetal2"] * abs(lower_pad - middle) / bus_width
+        stacks = 2 * (stack_port + stack_plate + topvia2)
+        fingers = 2 * (strip_port + strip_plate)
+        plates = plate_a + plate_b + bridge + bridge_b
+        wires = bus_in + bus_out + stacks + plates
+        wires_all.append(wires)
+        totals.append(wires + fingers)
+        print(f"  {column:4d}  {bus_in:8.3f}  {bus_out:9.3f}  {stacks:6.3f}  {plates:6.3f}  {wires:5.3f}  "
+              f"{fingers:12.3f}  {wires + fingers:12.3f}")
+    print(f"notch_core: wires at most {max(wires_all):.3f} Ohm, spread {max(wires_all) - min(wires_all):.3f} Ohm "
+          f"(budget 0.5 Ohm, equal within 0.1 Ohm); with the switches' finger metal at most {max(totals):.3f} Ohm")
+    print(f"  stacks: Via1 to TopVia1 on each bar ({stack_port:.4f} port side, {stack_plate:.4f} plate side) and "
+          f"TopVia2 at each port pad ({topvia2:.4f}); buses from the port label at the middle of the array")
+    print("  plates: strap shares with half the current to each pair; finger metal: Metal1 strips over a third "
+          "of the finger and out to the bars")
+    print(f"  left out: the MIM plates themselves and the diffusion contacts ({VIA_OHMS['Cont']:.0f} Ohm each), "
+          "which belong to the devices")
+
+    # Add up the phase line inside the core
+    run_y = (SWITCH_Y - 2.6, SWITCH_Y - 0.65)
+    run_width = run_y[1] - run_y[0]
+    line = SHEET["TopMetal1"] * (core_top - (run_y[0] + run_y[1]) / 2) / 5.5
+    across = SHEET["TopMetal1"] * (run_y[0] + run_y[1]) / 5.5
+    pad_area = (-7.0, run_y[0] - 0.5, -1.5, run_y[1] + 0.5)
+    stack = sum(VIA_OHMS[via] / _count(pad_area, via) for via in ("Via3", "Via4", "TopVia1"))
+    double = 1 / (1 / SHEET["Metal3"] + 1 / SHEET["Metal4"])
+    run_s1 = double * (gate[1] + 1.5) / run_width
+    run_s2 = double * (UNIT_SIZE - gate[0] + 1.5) / run_width
+    gate_line = VIA_OHMS["Via2"] / int((gate[1] - gate[0] - 0.6) / 0.48) + VIA_OHMS["Via1"] / gate_vias
+    poly = SHEET["GatPoly"] * (width + GATE_X) / 1.0 / 2 / 3
+    to_s1 = line + stack + run_s1 + gate_line
+    to_s2 = line + across + stack + run_s2 + gate_line
+    print("notch_core: phase line inside the core (Ohm), pin to the switch's gate line")
+    print(f"  TopMetal1 to S1's level {line:.3f}, on to S2's level {across:.3f}, stack to Metal3 {stack:.3f}, "
+          f"Metal3 and Metal4 run to S1 {run_s1:.3f}, to S2 {run_s2:.3f}, gate line vias {gate_line:.3f}")
+    print(f"  to S1: {to_s1:.2f} Ohm, to S2: {to_s2:.2f} Ohm, the same in every path (budget 5 Ohm, equal within 1 Ohm); "
+          f"the poly straps inside each switch add about {poly:.0f} Ohm (distributed)")
+
+
+def _count(area, via):
+    size, space, inset = VIA_RULE[via]
+    x0, y0, x1, y1 = area
+    pitch = size + space
+    columns = int((x1 - x0 - 2 * inset - size) / pitch + 1e-9) + 1
+    rows = int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1
+    return columns * rows
+
+
+if __name__ == "__main__":
+    main()
