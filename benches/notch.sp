@@ -7,13 +7,13 @@
 .param tedge=30p
 
 * settling
-* The tank's envelope settles with a time constant of 14 to 19 ns over the corners. The clock
-* feedthrough at fs builds up with it once the ring starts (about 2 ns), so it is read with every
-* tone off after about three time constants, and the notch after about seven, where its residue
-* is within 0.2 dB of the settled value.
-.param feedthrough_start=60n
-.param tone_start=80n
-.param settle=140n
+* The tank's envelope settles with a time constant of 18 to 24 ns over the corners with 20 pF
+* paths. The clock feedthrough at fs builds up with it once the ring starts (about 2 ns), so it is
+* read with every tone off after about three time constants, and the notch after about seven,
+* where its residue is within 0.2 dB of the settled value.
+.param feedthrough_start=70n
+.param tone_start=90n
+.param settle=160n
 .param window=50n
 .param tstop={tone_start+settle+window}
 .csparam fs_value={fs}

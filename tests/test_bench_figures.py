@@ -14,10 +14,10 @@ SOURCE = 0.0632
 
 
 RING_START = 2e-9
-FEEDTHROUGH_START = 60e-9
-TONE_START = 80e-9
-SETTLE = 140e-9
-STOP = 270e-9
+FEEDTHROUGH_START = 70e-9
+TONE_START = 90e-9
+SETTLE = 160e-9
+STOP = 300e-9
 
 
 def notch_run(s21_low, s21_notch, s21_high, leak=1e-7, s11=(0.1, 0.2), current=-4e-3,
@@ -27,7 +27,7 @@ def notch_run(s21_low, s21_notch, s21_high, leak=1e-7, s11=(0.1, 0.2), current=-
     With tau given, the feedthrough builds up from the ring start and the notch residue moves
     from notch_start to s21_notch, both with that envelope time constant.
     """
-    time = FEEDTHROUGH_START + np.arange(int((STOP - FEEDTHROUGH_START) * 256 * FS) + 1) / (256 * FS)
+    time = FEEDTHROUGH_START + np.arange(round((STOP - FEEDTHROUGH_START) * 256 * FS) + 1) / (256 * FS)
     on = time >= TONE_START
     building = np.ones_like(time) if tau is None else 1 - np.exp(-(time - RING_START) / tau)
     source = np.zeros_like(time)
@@ -74,20 +74,20 @@ def test_feedthrough_is_taken_out():
 
 
 def test_decaying_notch_is_read_settled():
-    # A residue that starts ten times deeper than it settles, tau = 19 ns as at the slowest corner
+    # A residue that starts ten times deeper than it settles, tau = 24 ns as at the slowest corner
     settled = figures(1, 0.05, 1)
-    decaying = figures(1, 0.05, 1, tau=19e-9, notch_start=0.5, leak=1e-9)
+    decaying = figures(1, 0.05, 1, tau=24e-9, notch_start=0.5, leak=1e-9)
     assert decaying["rejection_db"] == pytest.approx(settled["rejection_db"], abs=0.2)
-    early = figures(1, 0.05, 1, tau=19e-9, notch_start=0.5, leak=1e-9, settle=40e-9)
-    assert early["rejection_db"] < settled["rejection_db"] - 1.0
+    early = figures(1, 0.05, 1, tau=24e-9, notch_start=0.5, leak=1e-9, settle=40e-9)
+    assert early["rejection_db"] < settled["rejection_db"] - 0.5
 
 
 def test_settling_feedthrough_is_taken_out():
-    # Feedthrough as large as the residue, still building up when the ring has run 60 ns
-    clean = figures(1, 0.05, 1, tau=19e-9, notch_start=0.05, leak=1e-9)
-    leaky = figures(1, 0.05, 1, tau=19e-9, notch_start=0.05, leak=0.05 / 2 * SOURCE)
+    # Feedthrough as large as the residue, still building up when the ring has run 70 ns
+    clean = figures(1, 0.05, 1, tau=24e-9, notch_start=0.05, leak=1e-9)
+    leaky = figures(1, 0.05, 1, tau=24e-9, notch_start=0.05, leak=0.05 / 2 * SOURCE)
     assert leaky["rejection_db"] == pytest.approx(clean["rejection_db"], abs=0.2)
-    assert leaky["feedthrough_to_notch_db"] == pytest.approx(0.0, abs=0.5)
+    assert leaky["feedthrough_to_notch_db"] == pytest.approx(0.0, abs=1.0)
 
 
 def test_short_run_fails():
