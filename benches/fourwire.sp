@@ -34,7 +34,7 @@ CFORCE force_source 0 10p
 VFORCE force_source force_p 0
 
 * force return at the port level
-VFORCEN force_n_source 0 {0.05*vdd}
+VFORCEN force_n_source 0 {0.075*vdd}
 RFORCEN force_n_source force_n 10
 CFORCEN force_n 0 10p
 

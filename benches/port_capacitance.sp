@@ -15,8 +15,8 @@ RSENSEN sense_n 0 1meg
 
 * Both ports carry the same AC voltage, so the path capacitor between them carries none and each
 * source current sees only its own port, the held path's plate and the off paths.
-VIN rfin 0 dc {0.05*vdd} ac 1
-VOUT rfout 0 dc {0.05*vdd} ac 1
+VIN rfin 0 dc {0.075*vdd} ac 1
+VOUT rfout 0 dc {0.075*vdd} ac 1
 
 .control
 set num_threads=1

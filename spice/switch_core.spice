@@ -2,7 +2,7 @@
 .subckt switch_core RFIN RFOUT PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 PHASE6 PHASE7 A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 VSS
 
 * path 0
-* 120 um gives about 6 Ohm at the 0.06 V port level and a 1.2 V gate (tt), 9 Ohm at ss and 1.08 V.
+* 120 um gives about 6 Ohm at the 0.09 V port level and a 1.2 V gate (tt), 9 Ohm at ss and 1.08 V.
 * Wider trades port capacitance for IIP3: 160 um gave +0.9 dB of IIP3 at slow_cold but cost
 * 1.9 dB of notch at slow_hot and 0.4 dB of S11.
 * Even finger count puts the smaller drain diffusion (15 stripes) on the shared port node.
