@@ -23,7 +23,9 @@
 .csparam tstop_value={tstop}
 * 256 samples per fs period put every window edge on the sample grid
 .csparam sample_step={1/(256*fs)}
-.param max_step={1/(256*fs)}
+* A 50 ps step limit moved the figures by 0.1 dB or less at tt, 400 MHz, and slow_hot, 450 MHz,
+* and saved 15 to 20 % of the iterations against the 8.7 to 9.8 ps print step.
+.param max_step=50p
 .csparam max_step_value={max_step}
 
 .include ../spice/stopnotch.spice
