@@ -5,11 +5,45 @@ import os
 import sys
 from pathlib import Path
 
-# Switch and capacitor unit, the sizes that may still move for margin
-SWITCH_WIDTH = 120.0
-SWITCH_FINGERS = 30
-SWITCH_LENGTH = 0.13
-UNIT_SIZE = 51.5
+
+# Read the device sizes from the schematic, so the drawing follows it
+def schematic_sizes():
+    wanted = {"switch_core": ("XS1_0", "XC0_0"),
+              "bias": ("XRTOP1", "XRTOP2", "XRTOP3", "XRTOP4", "XRBOT", "XRBIN", "XCDEC1")}
+    sizes = {}
+    for block, names in wanted.items():
+        path = Path("spice") / f"{block}.spice"
+        if not path.is_file():
+            sys.exit(f"notch_core: {path}: no such file")
+        for line in path.read_text().splitlines():
+            tokens = line.split()
+            if tokens and tokens[0] in names:
+                params = dict(token.split("=", 1) for token in tokens if "=" in token)
+                try:
+                    sizes[tokens[0]] = {key: float(params[key].removesuffix("u"))
+                                        for key in ("w", "l") if params[key].endswith("u")}
+                    sizes[tokens[0]]["ng"] = int(params.get("ng", "1"))
+                except (KeyError, ValueError):
+                    sys.exit(f"notch_core: {path}: {tokens[0]} has no w and l in um")
+        missing = [name for name in names if name not in sizes or len(sizes[name]) != 3]
+        if missing:
+            sys.exit(f"notch_core: {path}: no sizes for {', '.join(missing)}")
+    return sizes
+
+
+SIZES = schematic_sizes()
+
+# Switch and capacitor unit
+SWITCH_WIDTH = SIZES["XS1_0"]["w"]
+SWITCH_FINGERS = SIZES["XS1_0"]["ng"]
+SWITCH_LENGTH = SIZES["XS1_0"]["l"]
+UNIT_SIZE = SIZES["XC0_0"]["w"]
+DIVIDER = [SIZES[name]["l"] for name in ("XRTOP1", "XRTOP2", "XRTOP3", "XRTOP4", "XRBOT")]
+FEED = SIZES["XRBIN"]["l"]
+DECAP = SIZES["XCDEC1"]["w"]
+if (SIZES["XC0_0"]["l"] != UNIT_SIZE or SIZES["XCDEC1"]["l"] != DECAP or SIZES["XRBIN"]["w"] != 0.5
+        or any(SIZES[name]["w"] != 1.0 for name in ("XRTOP1", "XRTOP2", "XRTOP3", "XRTOP4", "XRBOT"))):
+    sys.exit("notch_core: the bias or capacitor sizes no longer fit the drawing (square MIMs, 1 um divider, 0.5 um feeds)")
 
 # Array and spine pitches; the column gap holds the phase line
 PITCH_X = UNIT_SIZE + 8.5
@@ -37,10 +71,12 @@ VIA_RULE = {"Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06), "Via3": (0.1
 TRACK_M3 = {"VSS": 0.8, "VDD": 2.4, "FORCE_P": 4.0, "SENSE_P": 5.6, "SENSE_N": 7.2, "FORCE_N": 8.8}
 TRACK_M3_WIDTH = 1.0
 TRACK_M4_FIRST, TRACK_M4_PITCH, TRACK_M4_WIDTH = 10.5, 0.9, 0.4
-BUS_LOW, BUS_HIGH = 2.5, SPINE / 2 - 0.5
 
-# TopMetal2 wider than 30 um needs slits, so each bus is two strips bridged at every port pad
-BUS_STRIP = 23.5
+# Port bus, one TopMetal2 strip over the port bars
+# Every pad but the farthest lands on fewer TopVia2, so all paths see the farthest pad's bus
+# resistance. The bus is then as narrow as the 0.5 Ohm path budget allows, 29 um against the
+# 47 um that equal bus lengths would need.
+BUS_LOW, BUS_HIGH = 23.0, 52.0
 
 # Tile rails, devices and switch heights in the upper half
 RAILS = {"PF": 19.5, "PS": 20.4, "NS": 21.3, "SEL": 22.2, "SELB": 23.1}
@@ -49,10 +85,12 @@ DEVICE_Y = 24.6
 SWITCH_Y = 31.5
 
 # Switch cell
+STRIP = 0.16
 EXTENSION = 0.3
 BAR = 13.0
 GATE_X = 1.2
 A_STRAP_END = 16.0
+B_METAL5 = SWITCH_Y
 B_STRAP_START = UNIT_SIZE - A_STRAP_END
 
 # Left and right ends
@@ -163,11 +201,11 @@ def switch_cell(core, total=SWITCH_WIDTH, fingers=SWITCH_FINGERS, name="switch")
     saved, core.trans = core.trans, db.DCplxTrans()
     box = lambda layer, *corners: core.box(layer, *corners, cell=cell)  # noqa: E731
 
-    # Widen every strip; plate strips run up to their bar, port strips down
-    # The strips stay on Metal1 alone: a Metal2 copy halved their resistance (0.19 Ohm a path)
-    # but added 150 fF between each port and the plates.
+    # Run plate strips up to their bar, port strips down
+    # The strips keep the PCell's width on Metal1 alone. A Metal2 copy halved their resistance
+    # but added 150 fF between each port and the plates, and 0.21 um strips added 2.4 fF a switch.
     for index, strip in enumerate(strips):
-        x0, x1 = strip.center().x - 0.105, strip.center().x + 0.105
+        x0, x1 = strip.center().x - STRIP / 2, strip.center().x + STRIP / 2
         box("Metal1", x0, 0.0, x1, finger)
         if index % 2 == 0:
             box("Metal1", x0, finger - 0.1, x1, finger + EXTENSION + 0.1)
@@ -280,13 +318,32 @@ def draw_rails(core, spans):
         core.box("Metal3", x0 - 0.3, RAILS[name], x1 + 0.3, RAILS[name] + RAIL_WIDTH)
 
 
-# TopMetal1 pad over the port bar, stretched down past the tile for more TopVia2
-def port_pad(port):
-    return (port[0] - 0.5, DEVICE_Y, port[1] + 0.5, SPINE / 2 - 1.6)
+# TopMetal1 pad over the port bar alone
+def port_pad(port, width):
+    return (port[0] - 0.5, SWITCH_Y - 0.5, port[1] + 0.5, SWITCH_Y + width + 0.5)
+
+
+def port_span(finger):
+    origin_x = 1.2 + BAR + EXTENSION + finger
+    return (origin_x + EXTENSION, origin_x + EXTENSION + BAR)
+
+
+# TopVia2 grid of a given count in the middle of a pad
+def via_grid(area, count):
+    size, space, inset = VIA_RULE["TopVia2"]
+    pitch = size + space
+    x0, y0, x1, y1 = area
+    most_columns = int((x1 - x0 - 2 * inset - size) / pitch + 1e-9) + 1
+    most_rows = int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1
+    shapes = [(columns, rows) for columns in range(1, most_columns + 1) for rows in range(1, most_rows + 1)]
+    columns, rows = min(shapes, key=lambda shape: (abs(shape[0] * shape[1] - count), -shape[0]))
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    return [(left + column * pitch, bottom + row * pitch) for column in range(columns) for row in range(rows)]
 
 
 # One half of a column: switch, its mux tile, its port pad; upper frame, select on track `select`
-def draw_half(core, switch, select):
+def draw_half(core, switch, select, pad_vias):
     cell, width, finger, _, _, _ = switch
     db = core.db
 
@@ -295,14 +352,17 @@ def draw_half(core, switch, select):
     core.top.insert(db.DCellInstArray(cell.cell_index(), core.trans * db.DCplxTrans(1, 90, False, origin_x, SWITCH_Y)))
     plate = (origin_x - finger - EXTENSION - BAR, origin_x - finger - EXTENSION)
     port = (origin_x + EXTENSION, origin_x + EXTENSION + BAR)
-    if plate[1] + 0.9 > A_STRAP_END or port_pad(port)[0] - 1.64 < A_STRAP_END or port_pad(port)[2] + 1.64 > B_STRAP_START:
+    pad = port_pad(port, width)
+    if plate[1] + 0.9 > A_STRAP_END or pad[0] - 1.64 < A_STRAP_END or pad[2] + 1.64 > B_STRAP_START:
         sys.exit("notch_core: the switch and its port pad no longer fit between the plate straps")
     if SWITCH_Y + width > SPINE / 2 - 1.8:
         sys.exit("notch_core: the switch runs into the capacitor units")
 
     # Land the port bar on its TopMetal1 pad and the bus
-    core.box("TopMetal1", *port_pad(port))
-    core.vias("TopVia2", *port_pad(port))
+    core.box("TopMetal1", *pad)
+    size = VIA_RULE["TopVia2"][0]
+    for x, y in via_grid(pad, pad_vias):
+        core.box("TopVia2", x, y, x + size, y + size)
 
     # Gate line up to Metal3
     gate = (origin_x - finger - 1.18, origin_x + 1.18)
@@ -445,6 +505,8 @@ def main():
     _, width, finger, strips, bar_vias, gate_vias = switch
     unit_top = SPINE / 2 + 2 * UNIT_SIZE + ROW_GAP
     core_top = unit_top + 0.6
+    middle = ((PATHS // 2 - 1) * PITCH_X + UNIT_SIZE + (PATHS // 2) * PITCH_X) / 2
+    pads = pad_vias(finger, width, middle)
 
     # Place the capacitor units, two above and two below the spine in each column
     for column in range(PATHS):
@@ -458,17 +520,19 @@ def main():
                      SPINE / 2 + UNIT_SIZE + ROW_GAP + 0.6)
         core.frame(db.DCplxTrans(1, 0, False, x, 0))
 
-        # Cross the spine with the plate straps, A on TopMetal1, B on Metal5 and TopMetal1
+        # Cross the spine with the plate straps, A on TopMetal1, B on TopMetal1 with Metal5 at both ends
+        # Metal5 is left out over the band tracks, where it added about 25 fF to each B plate.
         core.box("TopMetal1", 0.55, -SPINE / 2 - 1.0, A_STRAP_END, SPINE / 2 + 1.0)
-        core.box("Metal5", B_STRAP_START, -SPINE / 2, UNIT_SIZE + 0.6, SPINE / 2)
+        core.box("Metal5", B_STRAP_START, -SPINE / 2, UNIT_SIZE + 0.6, -B_METAL5)
+        core.box("Metal5", B_STRAP_START, B_METAL5, UNIT_SIZE + 0.6, SPINE / 2)
         core.box("TopMetal1", B_STRAP_START, -SPINE / 2 + 1.45, UNIT_SIZE - 0.55, SPINE / 2 - 1.45)
-        core.vias("TopVia1", B_STRAP_START, -SWITCH_Y + 1.0, UNIT_SIZE - 0.55, SPINE / 2 - 1.45)
+        core.vias("TopVia1", B_STRAP_START, B_METAL5, UNIT_SIZE - 0.55, SPINE / 2 - 1.45)
 
         # Draw S1 in the upper half and S2 as its point image in the lower half
         core.frame(db.DCplxTrans(1, 0, False, x, 0))
-        plate, port, gate = draw_half(core, switch, column)
+        plate, port, gate = draw_half(core, switch, column, pads[column][0])
         core.frame(db.DCplxTrans(1, 180, False, x + UNIT_SIZE, 0))
-        draw_half(core, switch, column)
+        draw_half(core, switch, column, pads[column][1])
 
         # Run the phase line down the gap on TopMetal1, then on Metal3 and Metal4 to each gate
         core.frame(db.DCplxTrans(1, 0, False, x, 0))
@@ -512,20 +576,10 @@ def main():
 
     # Draw the port buses on TopMetal2, labelled at the middle of the array
     bus_left, bus_right = -33.5, BIAS_X + 16.5
-    middle = ((PATHS // 2 - 1) * PITCH_X + UNIT_SIZE + (PATHS // 2) * PITCH_X) / 2
-    ends = [(-32.5, -19.0), (BIAS_X + 11.9, BIAS_X + 15.9)]
-    upper = [(column * PITCH_X + port[0] - 0.5, column * PITCH_X + port[1] + 0.5) for column in range(PATHS)]
-    lower = [(column * PITCH_X + UNIT_SIZE - port[1] - 0.5, column * PITCH_X + UNIT_SIZE - port[0] + 0.5)
-             for column in range(PATHS)]
-    for sign, bridges in ((1, ends + upper), (-1, ends + lower)):
-        core.frame(db.DCplxTrans(1, 0, sign < 0, 0, 0))
-        core.box("TopMetal2", bus_left, BUS_LOW, bus_right, BUS_LOW + BUS_STRIP)
-        core.box("TopMetal2", bus_left, BUS_HIGH - BUS_STRIP, bus_right, BUS_HIGH)
-        for x0, x1 in bridges:
-            core.box("TopMetal2", x0, BUS_LOW, x1, BUS_HIGH)
-    core.frame(db.DCplxTrans())
-    core.label("TopMetal2", "RFIN", middle, BUS_HIGH - BUS_STRIP / 2, 1.0)
-    core.label("TopMetal2", "RFOUT", middle, -(BUS_HIGH - BUS_STRIP / 2), 1.0)
+    core.box("TopMetal2", bus_left, BUS_LOW, bus_right, BUS_HIGH)
+    core.box("TopMetal2", bus_left, -BUS_HIGH, bus_right, -BUS_LOW)
+    core.label("TopMetal2", "RFIN", middle, (BUS_LOW + BUS_HIGH) / 2, 1.0)
+    core.label("TopMetal2", "RFOUT", middle, -(BUS_LOW + BUS_HIGH) / 2, 1.0)
 
     draw_bias(core)
 
@@ -534,7 +588,7 @@ def main():
     bbox = core.top.dbbox()
     print(f"notch_core: wrote {output}, {bbox.width():.1f} x {bbox.height():.1f} um = "
           f"{bbox.width() * bbox.height() / 1e6:.4f} mm2")
-    report(core, switch, middle, plate, port, gate, core_top)
+    report(core, switch, middle, plate, port, gate, core_top, pads)
 
 
 # Bias: rppd divider and feeds at the right end, MIM decoupling above and below
@@ -544,14 +598,14 @@ def draw_bias(core):
     core.frame(db.DCplxTrans())
     bottom = 21.0
     resistors = []
-    for index, length in enumerate((26.0, 26.0, 26.0, 26.0, 11.2)):
+    for index, length in enumerate(DIVIDER):
         x = left + 2.5 * index
         core.pcell("rppd", x, bottom, w=um(1.0), l=um(length))
         resistors.append((x, x + 1.0, bottom - 0.28, bottom + length + 0.28))
     feed_x = left + 12.5
-    core.pcell("rppd", feed_x, bottom, w=um(0.5), l=um(11.5))
+    core.pcell("rppd", feed_x, bottom, w=um(0.5), l=um(FEED))
     core.frame(db.DCplxTrans(1, 0, True, 0, 0))
-    core.pcell("rppd", feed_x, bottom, w=um(0.5), l=um(11.5))
+    core.pcell("rppd", feed_x, bottom, w=um(0.5), l=um(FEED))
     core.frame(db.DCplxTrans())
 
     # Chain the divider with Metal1 jumpers
@@ -574,7 +628,7 @@ def draw_bias(core):
     # Stack the feed ends up to the port buses
     for sign in (1, -1):
         core.frame(db.DCplxTrans(1, 0, sign < 0, 0, 0))
-        y = bottom + 11.5 + 0.28
+        y = bottom + FEED + 0.28
         core.box("Metal1", feed_x + 0.02, y - 0.15, feed_x + 0.48, 34.5)
         core.stack(feed_x - 0.2, 34.0, feed_x + 3.0, 37.6, "Metal1", "TopMetal1")
         core.vias("TopVia2", feed_x - 0.4, 33.8, feed_x + 3.2, 37.8)
@@ -590,7 +644,7 @@ def draw_bias(core):
     core.stack(left + 18.0, -4.5, left + 21.0, -1.5, "Metal2", "TopMetal1")
     for sign in (1, -1):
         core.frame(db.DCplxTrans(1, 0, sign < 0, 0, 0))
-        core.pcell("cmim", left + 2.0, SPINE / 2, w=um(45.0), l=um(45.0))
+        core.pcell("cmim", left + 2.0, SPINE / 2, w=um(DECAP), l=um(DECAP))
     core.frame(db.DCplxTrans())
     core.box("TopMetal1", left + 18.0, -SPINE / 2 - 1.0, left + 21.0, SPINE / 2 + 1.0)
     core.box("Metal5", left + 24.0, -SPINE / 2, left + 28.0, SPINE / 2)
@@ -598,33 +652,48 @@ def draw_bias(core):
     core.box("Metal4", left + 24.0, 0.3, left + 28.0, 1.3)
 
 
-def report(core, switch, middle, plate, port, gate, core_top):
+# TopVia2 count of each port pad, (RFIN, RFOUT) by path
+def pad_vias(finger, width, middle):
+    port = port_span(finger)
+    full = _count(port_pad(port, width), "TopVia2")
+    centre = (port[0] + port[1]) / 2
+    places = [(column * PITCH_X + centre, column * PITCH_X + UNIT_SIZE - centre) for column in range(PATHS)]
+    bus = lambda x: SHEET["TopMetal2"] * abs(x - middle) / (BUS_HIGH - BUS_LOW)  # noqa: E731
+    target = max(bus(x) for pair in places for x in pair) + VIA_OHMS["TopVia2"] / full
+    counts = []
+    for pair in places:
+        wanted = [min(full, max(1, round(VIA_OHMS["TopVia2"] / (target - bus(x))))) for x in pair]
+        counts.append(tuple(len(via_grid(port_pad(port, width), count)) for count in wanted))
+    return counts
+
+
+def report(core, switch, middle, plate, port, gate, core_top, pads):
     _, width, finger, strips, bar_vias, gate_vias = switch
     print("notch_core: sheet and via resistances from the kit's sg13g2_typ.itf (typical)")
 
     # Weigh each piece of a path by the share of the path current in it
     stack_port = sum(VIA_OHMS[via] / bar_vias[("port", via)] for via in VIAS[:5])
     stack_plate = sum(VIA_OHMS[via] / bar_vias[("plate", via)] for via in VIAS[:5])
-    topvia2 = VIA_OHMS["TopVia2"] / _count(port_pad(port), "TopVia2")
-    strips_in = SHEET["Metal1"] * (finger / 0.21) / 3
-    strips_out = SHEET["Metal1"] * (EXTENSION / 0.21)
+    strips_in = SHEET["Metal1"] * (finger / STRIP) / 3
+    strips_out = SHEET["Metal1"] * (EXTENSION / STRIP)
     strip_port = (strips_in + strips_out) / (SWITCH_FINGERS // 2)
     strip_plate = (strips_in + strips_out) / (SWITCH_FINGERS // 2 + 1)
-    bus_width = 2 * BUS_STRIP
+    bus_width = BUS_HIGH - BUS_LOW
     plate_center = SWITCH_Y + width / 2
     strap_width = A_STRAP_END - 0.55
     near = SHEET["TopMetal1"] * (SPINE / 2 + 0.55 - plate_center) / strap_width
     far = SHEET["TopMetal1"] * (SPINE / 2 + 0.55 + plate_center) / strap_width
     b_sheet = 1 / (1 / SHEET["TopMetal1"] + 1 / SHEET["Metal5"])
     near_b = b_sheet * (SPINE / 2 + 0.55 - plate_center) / strap_width
-    far_b = b_sheet * (SPINE / 2 + 0.55 + plate_center) / strap_width
+    far_b = (b_sheet * (plate_center - B_METAL5 + SPINE / 2 + 0.55 - B_METAL5)
+             + SHEET["TopMetal1"] * 2 * B_METAL5) / strap_width
     plate_a = (near + far) / 4
     plate_b = (near_b + far_b) / 4
     bridge = SHEET["TopMetal1"] * (ROW_GAP + 1.1) / (UNIT_SIZE - 1.1) / 16 * 2
     bridge_b = SHEET["Metal5"] * 1.0 / 16 * 2
 
     print("notch_core: resistance per path (Ohm), port to port through both switches, typical sheet values")
-    print("  path  RFIN bus  RFOUT bus  stacks  plates  wires  finger metal  with fingers")
+    print("  path  RFIN bus  TopVia2  RFOUT bus  TopVia2  stacks  plates  wires  finger metal  with fingers")
     wires_all, totals = [], []
     for column in range(PATHS):
         x = column * PITCH_X
@@ -632,18 +701,20 @@ def report(core, switch, middle, plate, port, gate, core_top):
         lower_pad = x + UNIT_SIZE - (port[0] + port[1]) / 2
         bus_in = SHEET["TopMetal2"] * abs(upper_pad - middle) / bus_width
         bus_out = SHEET["TopMetal2"] * abs(lower_pad - middle) / bus_width
-        stacks = 2 * (stack_port + stack_plate + topvia2)
+        pad_in, pad_out = (VIA_OHMS["TopVia2"] / count for count in pads[column])
+        stacks = 2 * (stack_port + stack_plate)
         fingers = 2 * (strip_port + strip_plate)
         plates = plate_a + plate_b + bridge + bridge_b
-        wires = bus_in + bus_out + stacks + plates
+        wires = bus_in + pad_in + bus_out + pad_out + stacks + plates
         wires_all.append(wires)
         totals.append(wires + fingers)
-        print(f"  {column:4d}  {bus_in:8.3f}  {bus_out:9.3f}  {stacks:6.3f}  {plates:6.3f}  {wires:5.3f}  "
-              f"{fingers:12.3f}  {wires + fingers:12.3f}")
+        print(f"  {column:4d}  {bus_in:8.3f}  {pad_in:7.3f}  {bus_out:9.3f}  {pad_out:7.3f}  {stacks:6.3f}  "
+              f"{plates:6.3f}  {wires:5.3f}  {fingers:12.3f}  {wires + fingers:12.3f}")
     print(f"notch_core: wires at most {max(wires_all):.3f} Ohm, spread {max(wires_all) - min(wires_all):.3f} Ohm "
           f"(budget 0.5 Ohm, equal within 0.1 Ohm); with the switches' finger metal at most {max(totals):.3f} Ohm")
-    print(f"  stacks: Via1 to TopVia1 on each bar ({stack_port:.4f} port side, {stack_plate:.4f} plate side) and "
-          f"TopVia2 at each port pad ({topvia2:.4f}); buses from the port label at the middle of the array")
+    print(f"  stacks: Via1 to TopVia1 on each bar ({stack_port:.4f} port side, {stack_plate:.4f} plate side); "
+          f"buses from the port label at the middle of the array; TopVia2 counts by path (RFIN, RFOUT): "
+          + " ".join(f"{a}/{b}" for a, b in pads))
     print("  plates: strap shares with half the current to each pair; finger metal: Metal1 strips over a third "
           "of the finger and out to the bars")
     print(f"  left out: the MIM plates themselves and the diffusion contacts ({VIA_OHMS['Cont']:.0f} Ohm each), "
