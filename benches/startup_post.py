@@ -18,6 +18,7 @@ def main():
     try:
         table = phases.read_table(Path(folder, DATA))
         errors, report = phases.phase_errors(table)
+        delay = phases.clock_to_phase(table)
     except phases.PhaseError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1
@@ -26,6 +27,7 @@ def main():
     for start, counted, found in report:
         print(f"start at {start * 1e9:.3f} ns: {counted} periods counted, {found} with errors")
     print(f"phase_errors = {errors}")
+    print(f"clock_to_phase_ps = {delay * 1e12:.2f}")
     return 0
 
 

@@ -51,7 +51,11 @@ def phase_delay(time, phases, supply, edges, period):
     offsets = []
     for signal in phases:
         for rise in crossings(time, signal - supply / 2, 0.0, rising=True):
-            offsets.append(((rise - edges[0]) % period) / period)
+            # Measure from the last clock edge before the rise, so that a small error
+            # in the period does not build up over a long record
+            before = edges[edges <= rise]
+            reference = before[-1] if len(before) else edges[0]
+            offsets.append(((rise - reference) % period) / period)
     if not offsets:
         return 0.0
     # Average on the circle, because a delay near one period wraps to zero
@@ -114,6 +118,87 @@ def phase_errors(table, settle=SETTLE_PERIODS):
         before = instants[instants < first]
         previous = sample_states(time, phases, supply, before[-1:])[0] if len(before) else None
         errors = count_errors(sample_states(time, phases, supply, counted), previous)
+        total += errors
+        report.append((start, len(counted), errors))
+    return total, report
+
+
+def clock_to_phase(table):
+    """Mean delay of the rising phase edges behind the clock's rising edges, modulo one period."""
+    time, supply = table["time"], table["v(vdd)"]
+    phases = [table[name] for name in PHASE_COLUMNS]
+    edges, period = clock_edges(time, table["v(clk)"], supply)
+    return phase_delay(time, phases, supply, edges, period)
+
+
+# Ring recovery bench
+
+RING_COLUMNS = ("time", "v(clk)", "v(mark)", "v(vdd)") + PHASE_COLUMNS
+
+# Clock cycles the ring may take to return to one hot stage after each start
+RECOVERY_PERIODS = 16
+
+
+def read_ring_table(path):
+    """Columns of the ring bench's wrdata file."""
+    try:
+        return spectra.read_wrdata(path, RING_COLUMNS, uniform=False)
+    except ValueError as error:
+        raise PhaseError(str(error)) from None
+
+
+def mark_windows(time, mark, supply):
+    """Spans in which the bench's mark is high, each from a rise to the next fall or the end."""
+    level = supply / 2
+    ready = time[np.argmax(supply >= 0.9 * np.max(supply))]
+    rises = [t for t in crossings(time, mark - level, 0.0, rising=True) if t >= ready]
+    falls = [t for t in crossings(time, mark - level, 0.0, rising=False) if t >= ready]
+    if not rises:
+        raise PhaseError("the mark never rises, so nothing is counted")
+    spans = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        spans.append((rise, later[0] if later else time[-1]))
+    return spans
+
+
+def ring_errors(table, recovery=RECOVERY_PERIODS):
+    """Phase errors after each rise of the mark, once the recovery time has passed."""
+    time, supply = table["time"], table["v(vdd)"]
+    phases = [table[name] for name in PHASE_COLUMNS]
+    total, report = 0, []
+    for start, stop in mark_windows(time, table["v(mark)"], supply):
+        # Take the clock edges and the phase delay within this span alone, as a
+        # stopped clock restarts at a phase of its own
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise PhaseError(f"no samples in the span from {start * 1e9:.3f} ns")
+        span_time = time[inside]
+        span_supply = supply[inside]
+
+        # Take the edges from the whole record, as a clock that restarts with the
+        # mark would lose its first edge at the start of the span
+        step = np.max(np.diff(time[max(0, np.searchsorted(time, start) - 2):][:4]))
+        level = np.interp(time, time, supply) / 2
+        every = crossings(time, table["v(clk)"] - level, 0.0, rising=True)
+        edges = every[(every >= start - 2 * step) & (every <= stop)]
+        if len(edges) < 3:
+            raise PhaseError(f"the clock has fewer than three rising edges after {start * 1e9:.3f} ns")
+        period = float(np.median(np.diff(edges)))
+        if period <= 0 or np.max(np.abs(np.diff(edges) - period)) > 0.1 * period:
+            raise PhaseError(f"the clock period is not steady after {start * 1e9:.3f} ns")
+        span_phases = [signal[inside] for signal in phases]
+        delay = phase_delay(span_time, span_phases, span_supply, edges, period)
+
+        # Sample each phase in the middle of its own clock period
+        instants = edges + delay + period / 2
+        first = edges[0] + recovery * period
+        counted = instants[(instants >= first) & (instants <= stop - period)]
+        if len(counted) == 0:
+            raise PhaseError(f"no clock period to count after the start at {start * 1e9:.3f} ns")
+        before = instants[instants < first]
+        previous = sample_states(span_time, span_phases, span_supply, before[-1:])[0] if len(before) else None
+        errors = count_errors(sample_states(span_time, span_phases, span_supply, counted), previous)
         total += errors
         report.append((start, len(counted), errors))
     return total, report

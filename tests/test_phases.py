@@ -239,3 +239,152 @@ def test_post_script_prints_figure(tmp_path):
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "phase_errors = 1" in done.stdout
+    printed = float(done.stdout.split("clock_to_phase_ps = ")[1].split()[0])
+    assert printed == pytest.approx(DELAY * 1e12, abs=STEP * 1e12)
+
+
+def test_clock_to_phase_known_delay():
+    print("phase delay behind the clock, two delays")
+    global DELAY
+    saved = DELAY
+    try:
+        for share in (0.2, 0.7):
+            DELAY = share * PERIOD
+            edges, states = hot_states()
+            delay = phases.clock_to_phase(table(states, edges))
+            assert delay == pytest.approx(share * PERIOD, abs=STEP)
+    finally:
+        DELAY = saved
+
+
+# Ring recovery bench
+
+RING_STOP = 24e-9
+RING_MARK = 0.1e-9
+# a clock stop of the fourth case, from the end of one burst to the start of the next
+HALT = (8e-9, 12e-9)
+
+
+def ring_table(states_by_period, halt=None, mark_rise=RING_MARK):
+    """Waveforms as the ring bench writes them, with square phase edges and a steady supply."""
+    time = np.arange(0, RING_STOP, STEP)
+    running = time >= FIRST_EDGE
+    if halt:
+        running &= (time < halt[0]) | (time >= halt[1])
+    # the clock restarts on its own grid after a stop
+    origin = np.where(halt is not None and time >= (halt[1] if halt else 0), halt[1] if halt else 0, FIRST_EDGE)
+    clock = np.where(((time - origin) % PERIOD < PERIOD / 2) & running, SUPPLY, 0.0)
+    mark = np.where(time >= mark_rise, SUPPLY, 0.0)
+    if halt:
+        mark = np.where((time >= halt[0]) & (time < halt[1]), 0.0, mark)
+    period_index = np.floor((time - origin - DELAY) / PERIOD).astype(int)
+    if halt:
+        # number the periods after the restart on from the last one before the stop
+        before = int((halt[0] - FIRST_EDGE) / PERIOD)
+        period_index = np.where(time >= halt[1], before + period_index, period_index)
+        period_index = np.where((time >= halt[0]) & (time < halt[1]), -1, period_index)
+    data = {"time": time, "v(clk)": clock, "v(mark)": mark, "v(vdd)": np.full_like(time, SUPPLY)}
+    for phase in range(phases.PHASES):
+        hot = np.array([0 <= index < len(states_by_period) and phase in states_by_period[index]
+                        for index in period_index])
+        data[f"phase{phase}"] = np.where(hot, SUPPLY, 0.0)
+    return data
+
+
+def ring_states(first_good, bad=(), tokens=(0,)):
+    """Hot phases by period: bad states up to first_good, then a clean ring."""
+    count = int(RING_STOP / PERIOD) + 2
+    states = []
+    for index in range(count):
+        if index < first_good:
+            states.append(tuple(bad))
+        else:
+            states.append(tuple(sorted((index - first_good + token) % phases.PHASES for token in tokens)))
+    return states
+
+
+def test_ring_recovered_within_budget_has_no_errors():
+    print("an empty ring that holds one hot stage from period 10")
+    errors, report = phases.ring_errors(ring_table(ring_states(10)))
+    assert errors == 0
+    assert len(report) == 1 and report[0][1] > 50
+
+
+def test_ring_recovered_late_counts_each_period():
+    print("an empty ring that recovers only at period 20, four periods late")
+    errors, _ = phases.ring_errors(ring_table(ring_states(20)))
+    assert errors == 4
+
+
+def test_ring_two_ones_never_recovered():
+    print("two ones that stay in the ring")
+    errors, report = phases.ring_errors(ring_table(ring_states(0, tokens=(0, 4))))
+    assert errors == report[0][1]
+
+
+def test_ring_recovery_budget_is_a_parameter():
+    print("recovery at period 20 against budgets of 16 and 24 periods")
+    data = ring_table(ring_states(20, bad=(1, 5)))
+    assert phases.ring_errors(data, recovery=24)[0] == 0
+    assert phases.ring_errors(data, recovery=16)[0] == 4
+
+
+def test_ring_clock_stop_opens_a_second_span():
+    print("a clock stop, a ring that is empty for five periods after it, then one hot stage")
+    states = ring_states(0)
+    restart = int((HALT[0] - FIRST_EDGE) / PERIOD)
+    empty = {restart + index: () for index in range(5)}
+    shifted = [empty.get(index, state) for index, state in enumerate(states)]
+    # the ring resumes from phase 0 after the empty periods
+    for index in range(restart + 5, len(shifted)):
+        shifted[index] = ((index - restart - 5) % phases.PHASES,)
+    errors, report = phases.ring_errors(ring_table(shifted, halt=HALT))
+    assert len(report) == 2
+    assert errors == 0
+    errors, _ = phases.ring_errors(ring_table(shifted, halt=HALT), recovery=2)
+    assert errors == 3
+
+
+def test_ring_mark_never_rising_fails():
+    print("a mark that stays low")
+    data = ring_table(ring_states(0))
+    data["v(mark)"] = np.zeros_like(data["time"])
+    with pytest.raises(phases.PhaseError, match="mark"):
+        phases.ring_errors(data)
+
+
+def test_ring_missing_phase_column_fails(tmp_path):
+    print("a ring table without phase 3")
+    data = ring_table(ring_states(0))
+    del data["phase3"]
+    with pytest.raises(phases.PhaseError, match="phase3"):
+        phases.read_ring_table(write_table(tmp_path / "ring_phases.txt", data))
+
+
+def test_ring_post_script_fails_without_input(tmp_path):
+    print("ring post script on an empty run folder")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_post.py")],
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
+    assert "phase_errors" not in done.stdout
+
+
+def test_ring_post_script_prints_figure(tmp_path):
+    print("ring post script on a ring that recovers six periods late")
+    write_table(tmp_path / "ring_phases.txt", ring_table(ring_states(22)))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_post.py")],
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "phase_errors = 6" in done.stdout
+
+
+def test_ring_garbled_row_fails(tmp_path):
+    print("a ring table with a word that is no number")
+    path = write_table(tmp_path / "ring_phases.txt", ring_table(ring_states(0)))
+    lines = path.read_text().split("\n")
+    words = lines[50].split()
+    words[2] = "garbage"
+    path.write_text("\n".join(lines[:50] + [" ".join(words)] + lines[51:]))
+    with pytest.raises(phases.PhaseError, match="not a number"):
+        phases.read_ring_table(path)
