@@ -67,3 +67,33 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - serious
      - The fs tone is set to -20 dBm. Every tone starts at 40 ns, the fs component of the output before that (tones off, same run, corner and seed) is subtracted as a complex value from the fs component after settling.
      - ``notch``, which prints the leakage beside the notch (``feedthrough_to_notch_db``), and the measurement test that plants feedthrough in a synthetic run. In the first whole-filter run at tt the feedthrough was only 3.2 dB below the residue (design note on clock feedthrough).
+   * - V2
+     - The notch was read 60 ns after the tones started, three to four envelope time constants, while the residue was still falling (20.7 to 21.6 dB at tt between windows at 95 and 125 ns), and the feedthrough subtracted from it was read while it was still building up.
+     - serious
+     - The feedthrough is read from 70 to 90 ns with every tone off, after about three time constants of ring running, and the notch from 160 ns after the tones start (about seven time constants with 20 pF paths).
+     - ``notch`` at every corner, the record of rejection against settling time at tt and slow_hot (design note on notch settling), and the measurement tests with a synthetic decaying notch and a synthetic settling feedthrough.
+   * - V3
+     - At 3.6 GHz neighbouring phases overlapped by 17 ps (tt) and 25 ps (fast_hot) and left gaps at the slow corners, because the falling phase passes one gate of its TSPC stage and the rising phase two, and stage 0 released its pairs off the others.
+     - serious
+     - See the design notes on the counter and drivers for the matched-path rework; all eight hops are drawn alike.
+     - ``phase_window`` and ``counter_hop`` records at every corner at 3.6 GHz, ``notch`` at every corner at 400 and 450 MHz, row power.
+   * - V4
+     - Loss 3.14 dB and S11 -9.1 dB at slow_hot, 450 MHz, and IIP3 +8.5 dBm at slow_cold left little margin for the drawn wiring.
+     - serious
+     - Path capacitors raised to 20 pF, port level moved to 0.075 VDD, switch width kept at 120 um after trials at 140 to 200 um (design note on margins at the slow corners).
+     - Every row of ``notch`` and ``iip3`` at every corner on the extracted core. Targets missed are listed (``budget_iip3``, ``budget_input_match``, ``budget_port_capacitance``).
+   * - V5
+     - QB, CK and the phase lines had no resistance and QB and CK no capacitance in any netlist, though 10 fF on a skewed QB node or a 26 Ohm phase line moves an edge by tens of ps.
+     - serious
+     - A floorplan with the drivers' last stages at the switches, equal QB and CK runs and phase lines on top metal, its R and C estimates in the top, and the phase lines in the layout script's resistance table.
+     - ``phase_window`` with the estimates and with 50 % more on one QB wire and one phase line (design note on QB wire sensitivity).
+   * - V6
+     - The extracted core lists each ng=30 switch as 30 one-finger devices, which roughly doubles a whole-filter run, and settling adds more, so CI would pass 160 CPU minutes.
+     - serious
+     - A 50 ps maximum time step in the notch bench (figures moved by 0.1 dB or less), a 50 ns iip3 window at 400 MHz, and a project-made extracted view with the fingers merged back (``layout/merge_fingers.py``), which keeps every one of Magic's capacitors.
+     - The CPU table of a clean-clone CI run in the README; the merged view's test in ``tests/test_merge_fingers.py``.
+   * - V7
+     - The comment on the VB decoupling claimed a few ohms at fs, where 6 pF is about 66 Ohm at 400 MHz.
+     - minor
+     - The comment now gives 66 Ohm and says that the two 6 kOhm feeds dominate.
+     - Read in ``spice/bias.spice``.

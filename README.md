@@ -1,22 +1,24 @@
 # stopnotch
 
-stopnotch is a clock-tunable eight-path passive notch filter for the 50 Ω RF input of a wearable medical radio, on IHP SG13G2. It places a notch of at least 15 dB on a blocker at fs, set by an external clock at 8·fs anywhere from 100 to 450 MHz, while the receiver listens nearby (a 433 MHz transmitter against the 402 to 405 MHz implant band). Each of the eight paths is a switch, a 16 pF MIM capacitor and a second switch in series between RFIN and RFOUT. A one-hot TSPC ring counter and eight tapered phase drivers close one path per clock period, so around fs the paths act as a parallel RLC tank in series with the signal. A test mode stops the clock and measures every switch four-wire through a transmission-gate mux.
+stopnotch is a clock-tunable eight-path passive notch filter for the 50 Ω RF input of a wearable medical radio, on IHP SG13G2. It places a notch of at least 15 dB on a blocker at fs, set by an external clock at 8·fs anywhere from 100 to 450 MHz, while the receiver listens nearby (a 433 MHz transmitter against the 402 to 405 MHz implant band). Each of the eight paths is a switch, a 20 pF MIM capacitor and a second switch in series between RFIN and RFOUT. A one-hot TSPC ring counter and eight tapered phase drivers close one path per clock period, so around fs the paths act as a parallel RLC tank in series with the signal. Each phase is retimed from the clock before its driver, so the falling edge of one phase and the rising edge of the next leave on the same clock edge through the same gates. A test mode stops the clock and measures every switch four-wire through a transmission-gate mux.
 
 ```
             CLK (8·fs)
                 │
-        ┌───────▼────────┐ Q0..Q7  ┌──────────────────┐ PHASE0..PHASE7
- RUN ──►│ ring counter   ├────────►│ 8 phase drivers  ├───────────────┐
-        │ TSPC, one-hot  │  QB     │ NAND2 + tapered  │               │
-        └────────────────┘  HOLD_N►│ inverters        │               │
-                                   └──────────────────┘               │
- RFIN ─┬──────────────────────────────────────────────────────┐       │
-       │  path k: S1k ── Ak ══ Ck ══ Bk ── S2k   (k = 0..7)    │◄──────┘
+        ┌───────▼────────┐ QB0..QB7 ┌──────────────────┐ PHASE0..PHASE7
+ RUN ──►│ ring counter   ├─────────►│ 8 phase drivers  ├───────────────┐
+        │ TSPC, one-hot, │ retimed  │ NAND2 + tapered  │               │
+        │ self-recovering│   HOLD_N►│ inverters        │               │
+        └────────────────┘          └──────────────────┘               │
+ RFIN ─┬──────────────────────────────────────────────────────┐        │
+       │  path k: S1k ── Ak ══ Ck ══ Bk ── S2k   (k = 0..7)    │◄───────┘
  RFOUT ┴──────────────────────────────────────────────────────┘
-        bias: rppd divider → VB → 6 kΩ feeds to RFIN and RFOUT
+        bias: rppd divider → VB = 0.075·VDD → 6 kΩ feeds to RFIN and RFOUT
         test mux: transmission gates from Ak, Bk, RFIN, RFOUT to FORCE_P, SENSE_P, FORCE_N, SENSE_N
  RESET_N, TEST, STROBE ─► controller ─► RUN, HOLD_N[7:0], PLATE_SEL[15:0], PORT_SEL[1:0]
 ```
+
+The switch core, the bias and the test mux form the notch core, which is drawn by `layout/notch_core.py` from the kit's PCells, extracted, and simulated in every bench of the whole filter in place of its schematic. The counter, the drivers and the controller are simulated from their schematics and RTL with estimated wire loads.
 
 ## Results
 
@@ -51,33 +53,57 @@ The CPU time of each bench, from the analysis time that ngspice printed in each 
 
 ## Using it
 
-You need ngspice, Icarus Verilog, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, which is a required tool. Only the last line `SIGNOFF PASS` of `signoff run` means the design is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list, and it is not a sign-off.
+You need ngspice, Icarus Verilog, Magic and Netgen (which `signoff` drives), KLayout's Python module in `$PYTHON_EXE`, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, which is a required tool. Only the last line `SIGNOFF PASS` of `signoff run` means the design is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list, and it is not a sign-off.
 
 | Command | What it does |
 |---|---|
 | `make typical` | runs the whole filter at the typical corner at fs = 400 MHz and prints its figures |
+| `make layout` | draws the notch core into `build/layout/notch_core.gds` and prints the wire resistance of each path and phase line |
+| `make extracted` | extracts the core with Magic (through `signoff extract`) and merges each transistor's fingers into one device, `build/layout/notch_core_extracted.spice` |
+| `make picture` | writes `doc/notch_core_layout.png` from the drawn core |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges (`records/crossings.toml`) |
+| `make blocker` | sweeps a blocker at fs = 433 MHz against a -40 dBm wanted tone at 403 MHz at slow_cold and fast_hot |
+| `make startup-mismatch` | runs the startup bench with 16 mismatch samples at slow_hot and fast_hot |
 
-`.ci/run` installs what it needs and runs `make test`, then prints the pending list.
+`.ci/run` installs what it needs and runs `make test`, then prints the pending list. The last three targets are records that CI does not run.
 
 ## Blocks
 
 | Block | File | Content |
 |---|---|---|
-| Ring counter | `spice/counter.spice` | clock buffer, RUN synchroniser and start load, eight TSPC flip-flops with a static clear |
-| Phase driver | `spice/phase_driver.spice` | NAND2(QB, HOLD_N) and tapered inverters, PHASE = Q or HOLD |
-| Switch core | `spice/switch_core.spice` | 16 sg13_lv_nmos switches, 8 path capacitors of 4 cap_cmim units |
-| Bias | `spice/bias.spice` | rppd divider to 0.1·VDD with MIM decoupling, rppd feeds to both ports |
+| Ring counter | `spice/counter.spice` | clock buffer, RUN synchroniser, eight TSPC stages with identical start load and kill devices, empty-ring and extra-one checks through stage 0, a clocked retimer and QB buffer on every stage |
+| Phase driver | `spice/phase_driver.spice` | NAND2(QB, HOLD_N) and four tapered inverters to 160/80 µm, PHASE = QB low or HOLD |
+| Switch core | `spice/switch_core.spice` | 16 sg13_lv_nmos switches of 120 µm, 8 path capacitors of 4 cap_cmim units of 5 pF |
+| Bias | `spice/bias.spice` | rppd divider to 0.075·VDD with MIM decoupling, rppd feeds to both ports |
 | Test mux | `spice/test_mux.spice` | transmission gates from the plates and ports to the force and sense pins |
-| Core | `spice/notch_core.spice` | switch core, bias and test mux, with estimated plate wiring |
-| Top | `spice/stopnotch.spice` | everything above with the controller and estimated wire loads |
+| Core | `spice/notch_core.spice` | switch core, bias and test mux, the drawn leaf |
+| Top | `spice/stopnotch.spice` | everything above with the controller and the floorplan's wire estimates on CLK, QB and the phase lines |
 | Controller | `rtl/controller.sv` | RUN, HOLD_N and the selects, gated by TEST, switch index stepped by STROBE |
+| Core layout | `layout/notch_core.py` | the notch core from the kit's PCells, with its resistance table |
 
 The controller acts in the whole-filter benches as its RTL, through ngspice's d_cosim with Icarus (`spice/controller_rtl.spice`), with 88 ps output edges.
 
+## Layout
+
+The core is 614 × 346 µm. The 32 capacitor units stand in eight columns, one a path, two units above and two below a horizontal spine that holds the 16 switches, their sense gates and the mux, so that every path sees the same wiring. The port buses are 29 µm of TopMetal2 over the spine, fed from the middle, and the plates run on TopMetal1 and Metal5. The array is symmetric about the spine but not common-centroid, which is listed as open. The drawn core passes DRC and LVS in `signoff/notch_core.toml`, whose own row measures the 16 switches four-wire on the extracted core alone.
+
+The extraction holds capacitance only, so the wire resistance comes from the layout script's own table, a hand estimate from the drawn widths and lengths with the kit's typical sheet and via resistances:
+
+| Path | Wires, port to port | With the switches' finger metal |
+|---|---|---|
+| 0 and 7 | 0.492 Ω | 0.782 Ω |
+| 1 and 6 | 0.489 Ω | 0.779 Ω |
+| 2 and 5 | 0.491 Ω | 0.781 Ω |
+| 3 and 4 | 0.482 Ω | 0.773 Ω |
+
+The budget is 0.5 Ω a path, equal within 0.1 Ω, for the wires. Each phase line has 2.88 Ω inside the core to S1 and 3.63 Ω to S2, the same in every path, after about 1.5 Ω of top-metal run from its driver (the floorplan's estimate).
+
+![notch core layout](doc/notch_core_layout.png)
+
 ## Test mode
 
-While TEST is high the controller holds RUN low, so the counter is cleared and CLK must be stopped. Switch 0 is selected as soon as TEST rises, and each rising STROBE edge steps to the next switch in the order S1 of paths 0 to 7, then S2 of paths 0 to 7. The selected path is held on through its NAND, the force gates connect the switch's plate to FORCE_P and its port to FORCE_N, and the switch's own sense pair connects its two terminals to SENSE_P and SENSE_N. Force about 1 mA and read the sense voltage. When TEST falls, every select clears at once, without a STROBE edge, and the ring restarts with one hot phase. Keep CLK running whenever RUN is high, because TSPC state leaks away within microseconds once the clock stops.
+While TEST is high the controller holds RUN low, so the counter is cleared and CLK must be stopped. Switch 0 is selected as soon as TEST rises, and each rising STROBE edge steps to the next switch in the order S1 of paths 0 to 7, then S2 of paths 0 to 7. The selected path is held on through its NAND, the force gates connect the switch's plate to FORCE_P and its port to FORCE_N, and the switch's own sense pair connects its two terminals to SENSE_P and SENSE_N. Force about 1 mA with FORCE_N at the port level (0.075·VDD) and read the sense voltage. When TEST falls, every select clears at once, without a STROBE edge, and the ring restarts with one hot phase. Keep CLK running whenever RUN is high, because TSPC state leaks away within microseconds once the clock stops. If the ring ever holds no one or two ones, it returns to one hot stage within 16 clock cycles by itself.
 
 ## Benches
 
@@ -86,8 +112,10 @@ While TEST is high the controller holds RUN low, so the counter is cleared and C
 | notch | `benches/notch.sp` | rejection_db, il_db, s11_db, power_mw, feedthrough_to_notch_db |
 | iip3 | `benches/iip3.sp` | iip3_dbm |
 | fourwire | `benches/fourwire.sp` | worst_dev_pct, mean_resistance_ohm |
-| startup | `benches/startup.sp` | phase_errors |
+| startup | `benches/startup.sp` | phase_errors, clock_to_phase_ps |
+| ring | `benches/ring.sp` | phase_errors, for a ring started with no one, with two ones, with a synchroniser node at mid-rail, and after a 1 µs clock stop |
+| core_fourwire | `benches/core_fourwire.sp` | worst_dev_pct of the drawn core alone, with its inputs held at DC through source resistances |
 
-The notch bench drives three tones of -20 dBm available power at fs - 60 MHz, fs and fs + 60 MHz from a 50 Ω source through board coupling capacitors, with the clock at 8·fs from its own 50 Ω source with 30 ps edges. The tones start at 40 ns. The clock feedthrough at fs is read before that, with every tone off, and is subtracted as a complex value from the fs component after 60 ns of settling, because feedthrough at fs falls in the same bin as the notch tone. Every spectrum is taken over a whole number of periods of every tone and of fs.
+The notch bench drives three tones of -20 dBm available power at fs - 60 MHz, fs and fs + 60 MHz from a 50 Ω source through board coupling capacitors, with the clock at 8·fs from its own 50 Ω source with 30 ps edges. The clock feedthrough at fs is read from 70 to 90 ns with every tone off, after about three envelope time constants of ring running, and is subtracted as a complex value from the fs component, because feedthrough at fs falls in the same bin as the notch tone. The tones start at 90 ns and the spectra are taken from 250 ns, after about seven time constants, where the notch is within 0.2 dB of its settled value. Every spectrum is taken over a whole number of periods of every tone and of fs. The iip3 bench reads its tones after 40 ns, which gives an IIP3 0.1 to 0.2 dB below the settled one.
 
 Open items are listed in `signoff/pending`. The design review is in `doc/design_review.rst`, and the design notes are in `doc/notes/`.
