@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of stopnotch was reviewed before design work by reading and hand calculation against the specification, looking for concrete failing cases in ordinary operation, at the limits of the ranges and across mode changes, and in the budgets. The findings below were accepted and the plan was changed as each fix says. A second reading of the plan against the specification found the case listed as V1. This table keeps the result and names the test or run that covers each finding. Where the part that covers a finding is not built yet, the finding is open and is listed on the pending list (``signoff/pending``) under the key given.
+The plan of stopnotch was reviewed before design work by reading and hand calculation against the specification, looking for concrete failing cases in ordinary operation, at the limits of the ranges and across mode changes, and in the budgets. The findings below were accepted and the plan was changed as each fix says. A second reading of the plan against the specification found the case listed as V1, and a review of the first cut's netlists and of the waveforms of a clean-clone CI run found V2 to V7. This table keeps the result and names the test or run that covers each finding. Where the part that covers a finding is not built yet, the finding is open and is listed on the pending list (``signoff/pending``) under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -21,37 +21,37 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - A 0 dBm blocker at fs puts about 0.6 V peak on RFIN, which cuts off the on switch or turns on the off switches at 1.08 V.
      - serious
      - The 0 dBm claim is dropped. The largest blocker for 1 dB compression of a wanted tone is to be measured and stated.
-     - Not built yet: ``blocker_bench``.
+     - ``make blocker`` (records/blocker.toml), recorded in the design note on the blocker at slow_cold and fast_hot.
    * - R3
      - With 1.0 pF on each port, S11 at 510 MHz (fs = 450 MHz) is about -8.3 dB after extraction, at the limit.
      - serious
      - At most 0.8 pF per port including the conducting path's plates, narrower switches, C up to 20 pF if needed.
-     - ``port_capacitance`` (AC run of the core in test hold, recorded in the design notes) and ``notch`` at 450 MHz at every corner (row input_match). The extracted core is not drawn yet: ``layout``.
+     - ``port_capacitance`` on the extracted core (design note on the extracted port capacitance) and ``notch`` at 450 MHz at every corner on the extracted core (row input_match). The port capacitance is 1.23 and 1.29 pF drawn, over its budget (``budget_port_capacitance``), and S11 misses its -10 dB target at slow_hot (``budget_input_match``).
    * - R4
      - A TSPC hop with the driver's NAND on Q takes 210 to 240 ps at slow_hot, against a 278 ps period at 3.6 GHz, and a start-load gate in the Q7 to D0 hop would exceed it.
      - serious
      - The one is loaded through an override device inside stage 0, Q is buffered before the NAND, and the hop is budgeted at 220 ps with the ring sized to count at 4.3 GHz at slow_hot.
-     - ``startup`` at every corner (row startup), hand runs of the counter from 800 MHz to 4.3 GHz (design note on the start load), and the hop record in the design notes, which does not yet include the setup time (listed as ``budget_hop_record``).
+     - ``startup`` at every corner (row startup) and the ``counter_hop`` record at both slow corners from 3.6 to 5.5 GHz (phase retimer records). The ring counts at 3.6 GHz with 45 ps of slack but not at 4.3 GHz (``budget_hop``).
    * - R5
      - The ring cannot recover from zero or two ones, which a metastable synchroniser, a runt clock pulse or a stopped clock can leave.
      - serious
      - A static regenerative synchroniser for RUN, and a recovery check outside the flip-flop loop that restores one hot stage within 16 cycles.
-     - The synchroniser is built. The recovery check and its ``startup`` cases are not built yet: ``ring_recovery``.
+     - ``ring`` at every corner, from no one, from two ones, from a synchroniser node at mid-rail and after a 1 us clock stop (rows ring_from_zero, ring_from_two, ring_sync_midrail, ring_clock_stop), and ``make startup-mismatch`` with 16 samples at slow_hot and fast_hot.
    * - R6
      - A 15 ps phase overlap joins neighbouring capacitors and costs about 3 dB of notch at fast_hot, and the ideal model ignores the conduction window.
      - serious
      - No overlap at any corner and at most 20 ps of gap at the slow corners, and the model takes the measured window.
-     - The window and overlap record in the design notes, ``notch`` at every corner. The budget is not met: the phases were skewed towards overlap to meet the insertion loss at slow_hot (design note on phase edge skew, listed as ``budget_phase_overlap``). The model is not built yet: ``model``.
+     - ``phase_window`` at every corner at 3.6 GHz (phase retimer records) and ``notch`` at every corner. The retimed phases leave a 3.9 ps overlap at fast_hot and 24 to 28 ps of gap at the slow corners (``budget_phase_gap``). The model is not built yet: ``model``.
    * - R7
      - A 6 Ohm switch at the old bias makes the drivers take 6.2 to 6.8 mW, leaving 5% of the power limit.
      - moderate
      - Narrower switches from R1, budgets of 6 mW for the drivers and 2 mW for the counter, power reported per block.
-     - ``notch`` (row power) and the power-by-block record in the design notes.
+     - ``notch`` (row power) and the power-by-block record (phase retimer records). With the retimer the drivers take 5.89 mW and the counter 3.50 mW, over its 2 mW share (``budget_power``).
    * - R8
      - A Metal5 port bus inside the four-wire loop adds up to 3.3 Ohm along the spine, which a capacitance-only extraction hides.
      - serious
      - A sense pair at each switch's own terminals, buses and plates on top metal, at most 0.5 Ohm per path.
-     - ``fourwire`` with mismatch at every corner (row switch_match). The layout and its resistance table are not built yet: ``layout``.
+     - The layout script's resistance table (0.482 to 0.492 Ohm a path, README), ``fourwire`` on the extracted core (row switch_match) and ``core_fourwire`` on the drawn core alone (row core_switch_match).
    * - R9
      - With the selects registered on STROBE, dropping TEST at index 15 leaves one path held and the force pins attached, and a binary index glitches other plates onto the force pin.
      - moderate
@@ -61,7 +61,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - With the controller as routed transistors in every bench, CI would need 90 to 130 minutes.
      - serious
      - The controller runs as RTL through d_cosim in the whole-filter benches, at most 5 CPU minutes per whole-filter run.
-     - The CPU minutes of each bench, from a CI run, in the README. A whole-filter run takes 5.2 to 7.0 CPU minutes, over its budget (``budget_cpu_minutes``), and the whole CI run took 24 minutes on 8 cores.
+     - The CPU minutes of each bench, from a clean-clone CI run, in the README (``budget_cpu_minutes`` while over budget).
    * - V1
      - Clock feedthrough at fs falls in the same bin as the notch tone. With 0.2 mV of leakage against a 0.9 mV residue, a 13.8 dB notch reads as 16 dB, or a good filter fails, depending on the phase of the leakage.
      - serious
@@ -75,7 +75,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
    * - V3
      - At 3.6 GHz neighbouring phases overlapped by 17 ps (tt) and 25 ps (fast_hot) and left gaps at the slow corners, because the falling phase passes one gate of its TSPC stage and the rising phase two, and stage 0 released its pairs off the others.
      - serious
-     - See the design notes on the counter and drivers for the matched-path rework; all eight hops are drawn alike.
+     - A clocked retimer on every stage takes the phase from the ring on the clock, so both edges of neighbouring phases leave on the same clock edge through the same gates, and every stage carries the same start and recovery devices (phase retimer records).
      - ``phase_window`` and ``counter_hop`` records at every corner at 3.6 GHz, ``notch`` at every corner at 400 and 450 MHz, row power.
    * - V4
      - Loss 3.14 dB and S11 -9.1 dB at slow_hot, 450 MHz, and IIP3 +8.5 dBm at slow_cold left little margin for the drawn wiring.

@@ -59,6 +59,18 @@ In runs A and C every block worked at every crossing and both rows were met. The
 
 Run B (`make crossings`, started at 04:13 UTC, 4 min 5 s, 469 CPU seconds) caught an earlier intermediate counter. It gave the same fourwire and port_capacitance figures as run C, but the ring counter failed at slow_cold and slow_hot_bcs with 4 phase errors each. After reset release and again after TEST falls, the ring stayed empty for 10 to 11 clock periods before stage 0 turned hot, while the testbench starts counting 8 periods after each start, so 2 periods in each window counted as errors. Once running, it counted in order. The counter was changed again before run C.
 
+## Final run
+
+Run D is `make crossings RECORD_JOBS=3`, started at 04:54 UTC on 2026-12-22 on the committed circuit with the retimed counter and the faster RUN synchroniser (the last change to the counter), simulated from the schematic with estimated wire loads. Every row was met.
+
+| Block | Bench | slow_cold | fast_hot_low | fast_cold | slow_hot_bcs | fast_cold_wcs |
+|---|---|---|---|---|---|---|
+| Ring counter, phase drivers | startup, phase errors | 0 | 0 | 0 | 0 | 0 |
+| Switch core, test mux, bias | fourwire, worst deviation | 0.07 % | 0.02 % | 0.01 % | 0.14 % | 0.02 % |
+| Switch core, test mux, bias | port_capacitance, each port | 0.806 pF | 0.811 pF | 0.810 pF | 0.812 pF | 0.809 pF |
+
+The startup runs took 56 to 96 CPU seconds each and the fourwire runs 16 to 21. The port capacitance is that of the schematic, over the 0.8 pF budget by 1 to 2 %, and the drawn core adds about 0.45 pF to it (design note on the extracted port capacitance).
+
 ## Not covered
 
 The whole-filter benches (`notch`, `iip3`) were not run at the crossings, so rejection, loss, S11 and IIP3 are shown at the specification's corners only. The `startup` bench counts phases at a 3.6 GHz clock only, because its counting windows are too short for an 800 MHz clock, so the ring's start at the low end of the fs range is not shown at the crossings.
