@@ -112,15 +112,21 @@ def phase_errors(table, settle=SETTLE_PERIODS):
     for start, first, last in windows(time, table["v(reset_n)"], table["v(test)"], supply, period, settle):
         # Sample each phase in the middle of its own clock period
         instants = edges + delay + period / 2
-        counted = instants[(instants >= first) & (instants <= last)]
-        if len(counted) == 0:
-            raise PhaseError(f"no clock period to count after the start at {start * 1e9:.3f} ns")
-        before = instants[instants < first]
-        previous = sample_states(time, phases, supply, before[-1:])[0] if len(before) else None
-        errors = count_errors(sample_states(time, phases, supply, counted), previous)
+        counted, errors = count_window(time, phases, supply, instants, first, last, start)
         total += errors
-        report.append((start, len(counted), errors))
+        report.append((start, counted, errors))
     return total, report
+
+
+def count_window(time, phases, supply, instants, first, last, start):
+    """Sampling instants in [first, last] and the phase errors among them, the state
+    just before the window taken as the one to follow."""
+    counted = instants[(instants >= first) & (instants <= last)]
+    if len(counted) == 0:
+        raise PhaseError(f"no clock period to count after the start at {start * 1e9:.3f} ns")
+    before = instants[instants < first]
+    previous = sample_states(time, phases, supply, before[-1:])[0] if len(before) else None
+    return len(counted), count_errors(sample_states(time, phases, supply, counted), previous)
 
 
 def clock_to_phase(table):
@@ -193,12 +199,7 @@ def ring_errors(table, recovery=RECOVERY_PERIODS):
         # Sample each phase in the middle of its own clock period
         instants = edges + delay + period / 2
         first = edges[0] + recovery * period
-        counted = instants[(instants >= first) & (instants <= stop - period)]
-        if len(counted) == 0:
-            raise PhaseError(f"no clock period to count after the start at {start * 1e9:.3f} ns")
-        before = instants[instants < first]
-        previous = sample_states(span_time, span_phases, span_supply, before[-1:])[0] if len(before) else None
-        errors = count_errors(sample_states(span_time, span_phases, span_supply, counted), previous)
+        counted, errors = count_window(span_time, span_phases, span_supply, instants, first, stop - period, start)
         total += errors
-        report.append((start, len(counted), errors))
+        report.append((start, counted, errors))
     return total, report

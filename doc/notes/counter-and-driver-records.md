@@ -62,3 +62,5 @@ At tt both blocks are within their budgets of 2 mW and 6 mW.
 | slow_hot | 9.14 dBm | 9.16 dBm |
 
 The intercept moves by at most 0.2 dB over 6 dB of tone level, so the product follows the 3:1 slope and the -10 dBm tones of the `iip3` bench are in the weakly nonlinear range. After the change, slow_cold at -10 dBm gave 8.51 dBm (`signoff sim` iip3). The margin to the specification's +8 dBm at slow_cold is only 0.5 dB, against a target of +11 dBm at the worst corner.
+
+The clocked retimer on every ring stage has since replaced this scheme, so the figures above describe the first cut only (design note on the phase retimer records).

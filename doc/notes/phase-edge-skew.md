@@ -27,3 +27,5 @@ Insertion loss at slow_hot then missed the specification's 3.5 dB (3.68 dB at fs
 | 0.52 um | -76.0 to -22.0 ps | -34.7 to -30.0 ps |
 
 The QB inverter is small against the NAND input that it drives, so its delay is long and moves strongly with sizing and corner. Stage 0 also releases phase 0 later than the other stages release theirs (the pair 0 to 1 overlaps by about 30 ps more than the rest at slow_hot), which was not traced to its cause. The overlap at fast_hot breaks the no-overlap budget of R6, which stays open.
+
+The clocked retimer on every ring stage has since replaced this scheme, so the figures above describe the first cut only (design note on the phase retimer records).
