@@ -24,6 +24,27 @@ The target sweeps `blocker_dbm` over `BLOCKER_LEVELS` (default -20, -10, -6, -5,
 
 ## Results
 
+The final run is `make blocker RECORD_JOBS=8 BLOCKER_LEVELS=-20,-10,-6,-4,-2,0`, started at 05:11 UTC on 2026-12-22 on the committed circuit (port level 0.075·VDD, 20 pF paths, retimed counter), simulated with `records/blocker.toml`, which holds the switch core, the bias and the mux as schematics with estimated wire loads, not the drawn core. It took 11.5 minutes on eight cores and 67 CPU minutes. CPU is the analysis time that ngspice printed in each run's log, loss is against the -20 dBm point (a negative loss is a gain), and blocker S21 is the output at fs against the blocker's source with the clock feedthrough at fs included.
+
+| Corner | Blocker (dBm) | Wanted S21 (dB) | Loss (dB) | Drift (dB) | Blocker S21 (dB) | RFIN DC (uA) | RFOUT DC (uA) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot | -20.00 | -1.659 | 0.000 | +0.000 | -18.63 | -1.90 | -1.83 | 346 |
+| fast_hot | -10.00 | -1.656 | -0.003 | +0.008 | -20.13 | -2.73 | -2.18 | 350 |
+| fast_hot | -6.00 | -1.723 | 0.064 | +0.014 | -20.66 | -3.06 | -1.49 | 375 |
+| fast_hot | -4.00 | -1.754 | 0.095 | +0.011 | -19.20 | -4.07 | -0.08 | 374 |
+| fast_hot | -2.00 | -1.605 | -0.054 | +0.005 | -14.60 | -6.93 | 2.16 | 376 |
+| fast_hot | 0.00 | -1.323 | -0.337 | +0.002 | -9.98 | -13.64 | 8.91 | 365 |
+| slow_cold | -20.00 | -2.562 | 0.000 | +0.007 | -25.27 | -0.42 | -0.36 | 304 |
+| slow_cold | -10.00 | -2.699 | 0.137 | +0.023 | -26.64 | -0.42 | -0.34 | 294 |
+| slow_cold | -6.00 | -3.021 | 0.459 | +0.038 | -27.29 | 0.13 | -0.66 | 307 |
+| slow_cold | -4.00 | -3.513 | 0.951 | +0.051 | -27.49 | 1.28 | -2.18 | 328 |
+| slow_cold | -2.00 | -4.451 | 1.888 | +0.048 | -26.78 | 3.67 | -4.86 | 307 |
+| slow_cold | 0.00 | -4.696 | 2.134 | +0.029 | -20.77 | -2.48 | 0.70 | 313 |
+
+The wanted tone lost 1 dB at a -3.9 dBm blocker at slow_cold, interpolated between -4 and -2 dBm. At fast_hot it lost less than 1 dB up to 0 dBm, but there the notch gives way first: the output at fs rose from -20.7 dB at -6 dBm to -14.6 dB at -2 dBm and -10.0 dB at 0 dBm. A blocker above about -4 dBm at fast_hot therefore passes with several dB less rejection. With 20 pF paths the envelope time constant is up to 24 ns, so the reading window starts about 5.6 time constants after the tones, and the printed drift between the two windows (at most 0.051 dB) stays under the target's 0.1 dB check.
+
+## Earlier runs
+
 Two runs were made, each on the circuit in the tree at that time, simulated from the schematic with estimated wire loads. CPU is the analysis time that ngspice printed in each run's log. Loss is against the -20 dBm point (a negative loss is a gain). Blocker S21 is the output at fs against the blocker's source, with the clock feedthrough at fs included, so it is not the rejection of the blocker alone, least of all at the smallest blocker.
 
 The first run is `make blocker` with the levels -20, -10, -6, -3 and 0 dBm, started at 02:40 UTC on 2026-12-22. The circuit was the committed one of that time (port level 0.1·VDD, 16 pF paths). It took 16.7 minutes on two cores and 1938 CPU seconds of analysis.
