@@ -37,7 +37,9 @@ def figures(run, fs, tone_start, settle, vdd):
     run = spectra.regrid(run, 1 / grid)
     time = run["time"]
     end = time[-1]
-    if tone_start - time[0] < 2 / fs or end - tone_start < settle + 1 / fs:
+    # Allow half a sample of rounding, since the feedthrough span holds exactly two periods at 100 MHz
+    slack = 0.5 / grid
+    if tone_start - time[0] < 2 / fs - slack or end - tone_start < settle + 1 / fs - slack:
         raise ValueError("the run does not cover the feedthrough and settling windows")
 
     # feedthrough at fs, whole fs periods before the tones start

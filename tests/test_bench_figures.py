@@ -21,22 +21,22 @@ STOP = 300e-9
 
 
 def notch_run(s21_low, s21_notch, s21_high, leak=1e-7, s11=(0.1, 0.2), current=-4e-3,
-              tau=None, notch_start=None):
+              tau=None, notch_start=None, fs=FS):
     """A run as benches/notch.sp writes it, with chosen responses and clock feedthrough at fs.
 
     With tau given, the feedthrough builds up from the ring start and the notch residue moves
     from notch_start to s21_notch, both with that envelope time constant.
     """
-    time = FEEDTHROUGH_START + np.arange(round((STOP - FEEDTHROUGH_START) * 256 * FS) + 1) / (256 * FS)
+    time = FEEDTHROUGH_START + np.arange(round((STOP - FEEDTHROUGH_START) * 256 * fs) + 1) / (256 * fs)
     on = time >= TONE_START
     building = np.ones_like(time) if tau is None else 1 - np.exp(-(time - RING_START) / tau)
     source = np.zeros_like(time)
-    out = leak * building * np.cos(2 * np.pi * FS * time + 1.0)
+    out = leak * building * np.cos(2 * np.pi * fs * time + 1.0)
     pin = np.zeros_like(time)
-    for frequency, s21, reflection in ((FS - 6e7, s21_low, s11[0]), (FS, s21_notch, 0.9), (FS + 6e7, s21_high, s11[1])):
+    for frequency, s21, reflection in ((fs - 6e7, s21_low, s11[0]), (fs, s21_notch, 0.9), (fs + 6e7, s21_high, s11[1])):
         wave = SOURCE * np.cos(2 * np.pi * frequency * time)
         response = s21
-        if frequency == FS and tau is not None:
+        if frequency == fs and tau is not None:
             response = s21 + (notch_start - s21) * np.exp(-(time - TONE_START) / tau)
         source += np.where(on, wave, 0)
         out += np.where(on, response / 2 * wave, 0)
@@ -44,9 +44,9 @@ def notch_run(s21_low, s21_notch, s21_high, leak=1e-7, s11=(0.1, 0.2), current=-
     return {"time": time, "v(src)": source, "v(pin)": pin, "v(out)": out, "i(vdd)": np.full_like(time, current)}, TONE_START
 
 
-def figures(*responses, settle=SETTLE, **options):
-    run, start = notch_run(*responses, **options)
-    return notch_post.figures(run, FS, start, settle, 1.2)
+def figures(*responses, settle=SETTLE, fs=FS, **options):
+    run, start = notch_run(*responses, fs=fs, **options)
+    return notch_post.figures(run, fs, start, settle, 1.2)
 
 
 def test_notch_known_answer():
@@ -88,6 +88,13 @@ def test_settling_feedthrough_is_taken_out():
     leaky = figures(1, 0.05, 1, tau=24e-9, notch_start=0.05, leak=0.05 / 2 * SOURCE)
     assert leaky["rejection_db"] == pytest.approx(clean["rejection_db"], abs=0.2)
     assert leaky["feedthrough_to_notch_db"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_lowest_fs_known_answer():
+    # At 100 MHz the feedthrough window holds exactly two fs periods
+    result = figures(10 ** (-1 / 20), 10 ** (-25 / 20), 10 ** (-2 / 20), fs=1e8)
+    assert result["rejection_db"] == pytest.approx(23.0, abs=0.01)
+    assert result["il_db"] == pytest.approx(2.0, abs=0.01)
 
 
 def test_short_run_fails():
