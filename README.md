@@ -22,34 +22,41 @@ The switch core, the bias and the test mux form the notch core, which is drawn b
 
 ## Results
 
-Every figure below is the worst over the corners, the three clock rates and the mismatch samples of the specification's rows, from the `signoff run` of a CI run on a clean clone at commit abb1066. Every block was simulated from its schematic (SPICE netlist with estimated wire loads), none from a layout, so none of these figures is signed off.
+Every figure below is the worst over the corners, the clock rates and the mismatch samples of the specification's rows, from the `signoff run` of a CI run on a clean clone at commit 9d412f7. Every whole-filter bench simulated the notch core from its extracted layout (Magic's capacitance, fingers merged) and the counter, the drivers and the wiring between them from their schematics with estimated wire loads, so `signoff` labels these figures as schematic ones. The core's own row ran on the extracted core alone.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Rejection at fs = 400 MHz, typical | ≥ 15 dB | 21.2 dB | tt |
-| Rejection at fs = 400 MHz | ≥ 15 dB | 18.6 dB | fast_hot |
-| Rejection at fs = 100 and 450 MHz | ≥ 12 dB | 18.3 dB | fast_hot, 450 MHz |
-| Rejection with mismatch, 4 samples | ≥ 15 dB | 20.7 dB | tt, 400 MHz |
-| Insertion loss at fs ± 60 MHz | ≤ 3.5 dB | 3.14 dB | slow_hot, 450 MHz |
-| S11 at fs ± 60 MHz | ≤ -8 dB | -9.1 dB | slow_hot, 450 MHz |
-| IIP3, tones at fs + 60 and fs + 80 MHz | ≥ +8 dBm | +8.5 dBm | slow_cold, 400 MHz |
-| Four-wire switch match, 8 samples | ≤ 15 % | 3.0 % | fast_hot |
-| Power at fs = 400 MHz | ≤ 10 mW | 4.4 mW | tt |
-| Phase errors after reset, 3.6 GHz clock | 0 | 0 | every corner |
+| Rejection at fs = 400 MHz, typical | ≥ 15 dB | 23.34 dB | tt |
+| Rejection at fs = 400 MHz | ≥ 15 dB | 19.82 dB | fast_hot |
+| Rejection at fs = 100 and 450 MHz | ≥ 12 dB | 19.58 dB | fast_hot, 450 MHz |
+| Rejection with mismatch, 4 samples | ≥ 15 dB | 23.14 dB | tt, 400 MHz |
+| Insertion loss at fs ± 60 MHz | ≤ 3.5 dB | 2.78 dB | slow_hot, 400 MHz |
+| S11 at fs ± 60 MHz | ≤ -8 dB | -9.22 dB | slow_hot and fast_hot, 450 MHz |
+| IIP3, tones at fs + 60 and fs + 80 MHz | ≥ +8 dBm | +9.95 dBm | slow_cold, 450 MHz |
+| Four-wire switch match, 8 samples | ≤ 15 % | 2.41 % | fast_hot |
+| Four-wire switch match, drawn core alone, 8 samples | ≤ 15 % | 2.59 % | fast_hot |
+| Power at fs = 400 MHz | ≤ 10 mW | 9.55 mW | tt |
+| Phase errors after reset release, 3.6 GHz clock | 0 | 0 | every corner |
+| Ring recovery from no one, two ones, a mid-rail synchroniser and a 1 µs clock stop (the project's rows) | 0 | 0 | every corner |
 | Model notch depth against the transistors | ≤ 2 dB | not measured | the model is not built |
 | Controller bench, slack and routing | | not measured | the cocotb bench and the flow are not built |
 
-At tt and fs = 400 MHz the rejection is 21.2 dB, the insertion loss 1.73 dB and S11 -10.1 dB. The planted fault (a sense tap moved to the tester side of a force gate) was caught by the four-wire row. Every open item, with its reason, is in `signoff/pending`.
+At tt and fs = 400 MHz the rejection is 23.3 dB, the insertion loss 1.85 dB and S11 -9.7 dB. The notch core passes DRC and LVS. The planted circuit fault (the driver of path 5 wired to HOLD_N4) is caught by the four-wire row, and the planted layout fault (one switch drawn with 27 fingers) by LVS. Every open item, with its reason, is in `signoff/pending`, among them the architecture's targets that the design does not reach (IIP3 of +11 dBm, loss of 2.7 dB and S11 of -10 dB at the worst corner, 0.8 pF of port capacitance, a common-centroid array).
 
-The CPU time of each bench, from the analysis time that ngspice printed in each run's log in the same CI run, is given below. The whole run took 24 minutes on 8 cores.
+The CPU time of each bench, from the analysis time that ngspice printed in each run's log in the same CI run, is given below. The whole run took 27.5 minutes on 8 idle cores and 194 CPU minutes of analysis, over the 160 CPU minute budget, and the notch runs at 400 and 450 MHz are over their 5 minute budget.
 
-| Bench | Simulated time | CPU minutes per run |
-|---|---|---|
-| notch, fs = 100 MHz | 150 ns | 1.9 to 2.4 |
-| notch, fs = 400 and 450 MHz | 150 ns | 5.5 to 7.0 |
-| iip3 | 140 ns | 5.2 to 6.9 |
-| fourwire | 2.6 us (clock stopped) | 0.3 to 0.7 |
-| startup | 25 ns | 1.2 to 2.1 |
+| Bench | Simulated time | Runs | CPU minutes per run |
+|---|---|---|---|
+| notch, fs = 100 MHz | 300 ns | 4 | 3.6 to 4.6 |
+| notch, fs = 400 and 450 MHz | 300 ns | 12 | 7.0 to 11.6 |
+| iip3, fs = 400 MHz | 90 ns | 4 | 2.4 to 3.0 |
+| iip3, fs = 450 MHz | 140 ns | 4 | 4.4 to 5.4 |
+| fourwire, 8 samples | 2.6 µs (clock stopped) | 32 | 0.30 to 0.51 |
+| startup | 25 ns | 4 | 1.2 to 2.0 |
+| ring, cases 1 to 3 | 17 ns | 12 | 0.28 to 0.5 |
+| ring, case 4 (1 µs clock stop) | 1.02 µs | 4 | 2.0 to 2.1 |
+| core_fourwire, 8 samples (notch_core) | 2.6 µs (clock stopped) | 32 | 0.06 to 0.07 |
+| planted circuit fault, fourwire rerun | 2.6 µs | 32 | 0.31 to 0.55 |
 
 ## Using it
 
