@@ -68,6 +68,8 @@ def figures(run, fs, tone_start, settle, vdd):
         "il_db": spectra.insertion_loss_db(s21_low, s21_high),
         "s11_db": spectra.worst_s11_db(s11_low, s11_high),
         "notch_s21_db": spectra.db(notch),
+        "s21_low_db": spectra.db(s21_low),
+        "s21_high_db": spectra.db(s21_high),
         "notch_s11_db": spectra.db(spectra.s11(tone("v(pin)", fs) - leak_in, source)),
         "feedthrough_to_notch_db": spectra.db(leak) - spectra.db(notch_out),
         "power_mw": spectra.power_mw(time, run["i(vdd)"], vdd, start, stop),

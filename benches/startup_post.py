@@ -8,6 +8,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import phases  # noqa: E402
 
 DATA = "startup_phases.txt"
+SELECTS = "startup_selects.txt"
+
+# Controller outputs in test mode: TEST rises at 10 ns, strobes at 11, 16 and 21 ns step the
+# index to switch 3, and TEST falls at 23 ns
+HIGH, LOW = 1, 0
+TEST_MODE_CHECKS = [
+    (20.5e-9, "v(xdut.run)", LOW), (20.5e-9, "v(xdut.plate_sel2)", HIGH), (20.5e-9, "v(xdut.plate_sel3)", LOW),
+    (20.5e-9, "v(xdut.hold_n2)", LOW), (20.5e-9, "v(xdut.hold_n3)", HIGH), (20.5e-9, "v(xdut.port_sel0)", HIGH),
+    (22.9e-9, "v(xdut.run)", LOW), (22.9e-9, "v(xdut.plate_sel2)", LOW), (22.9e-9, "v(xdut.plate_sel3)", HIGH),
+    (22.9e-9, "v(xdut.hold_n2)", HIGH), (22.9e-9, "v(xdut.hold_n3)", LOW), (22.9e-9, "v(xdut.port_sel0)", HIGH),
+    (25.0e-9, "v(xdut.run)", HIGH), (25.0e-9, "v(xdut.plate_sel2)", LOW), (25.0e-9, "v(xdut.plate_sel3)", LOW),
+    (25.0e-9, "v(xdut.hold_n2)", HIGH), (25.0e-9, "v(xdut.hold_n3)", HIGH), (25.0e-9, "v(xdut.port_sel0)", LOW),
+]
 
 
 def main():
@@ -19,6 +32,11 @@ def main():
         table = phases.read_table(Path(folder, DATA))
         errors, report = phases.phase_errors(table)
         delay = phases.clock_to_phase(table)
+        selects = phases.read_select_table(Path(folder, SELECTS))
+        supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not supply > 0:
+            raise phases.PhaseError("SIGNOFF_VDD is not set")
+        failed = phases.level_errors(selects, TEST_MODE_CHECKS, supply)
     except phases.PhaseError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1
@@ -26,7 +44,10 @@ def main():
     # Report each window, then the figure
     for start, counted, found in report:
         print(f"start at {start * 1e9:.3f} ns: {counted} periods counted, {found} with errors")
+    for instant, column, expected, volts in failed:
+        print(f"test mode: {column} at {instant * 1e9:.1f} ns reads {volts:.3f} V, expected {'high' if expected else 'low'}")
     print(f"phase_errors = {errors}")
+    print(f"test_mode_errors = {len(failed)}")
     print(f"clock_to_phase_ps = {delay * 1e12:.2f}")
     return 0
 

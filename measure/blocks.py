@@ -60,6 +60,39 @@ def channel_capacitance(text):
     return channel
 
 
+def plate_leakage(text):
+    """Each side's leakage current into a held-off plate against the plate's voltage."""
+    curves = {}
+    for line in records(text, "leak_record"):
+        curves.setdefault(int(line["side"]), []).append((line["volts"], line["current"]))
+    if sorted(curves) != [0, 1]:
+        raise ValueError("expected leak_record lines for side 0 (RFIN) and side 1 (RFOUT)")
+    result = {}
+    for side, points in curves.items():
+        points = sorted(points)
+        volts = np.array([point[0] for point in points])
+        if len(points) < 5 or np.any(np.diff(volts) <= 0):
+            raise ValueError(f"leakage side {side}: too few or repeated voltages")
+        result[side] = (volts, np.array([point[1] for point in points]))
+    return result
+
+
+def leak_conductance(volts, current, at):
+    """Small-signal conductance of the leakage at one plate voltage, from the sweep's slope."""
+    if not volts[0] <= at <= volts[-1]:
+        raise ValueError(f"a plate voltage of {at:.4g} V lies outside the leakage sweep ({volts[0]:.3g} to {volts[-1]:.3g} V)")
+    slope = np.gradient(current, volts)
+    return abs(float(np.interp(at, volts, slope)))
+
+
+def off_plate_volts(time, share, plate):
+    """Mean voltage of a plate while its own switch conducts less than 1 % of full-on."""
+    off = share < 0.01
+    if off.sum() < 2 or off.all():
+        raise ValueError("the plate record has no off and on stretches")
+    return float(np.mean(plate[off]))
+
+
 def _admittances(text):
     """Port currents per (state, drive, frequency), as complex admittances for 1 V of drive."""
     table = {}

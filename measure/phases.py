@@ -203,3 +203,33 @@ def ring_errors(table, recovery=RECOVERY_PERIODS):
         total += errors
         report.append((start, counted, errors))
     return total, report
+
+
+SELECT_COLUMNS = ("time", "v(test)", "v(strobe)", "v(xdut.run)", "v(xdut.hold_n2)", "v(xdut.hold_n3)",
+                  "v(xdut.plate_sel2)", "v(xdut.plate_sel3)", "v(xdut.port_sel0)")
+
+
+def read_select_table(path):
+    try:
+        return spectra.read_wrdata(path, SELECT_COLUMNS, uniform=False)
+    except ValueError as error:
+        raise PhaseError(str(error)) from None
+
+
+def level_errors(table, checks, supply, margin=0.2):
+    """Count the checks that a signal fails: each is (time, column, expected 0 or 1).
+
+    A one must lie above (1 - margin) of the supply and a zero below margin of it.
+    """
+    time = table["time"]
+    failed = []
+    for instant, column, expected in checks:
+        if not time[0] <= instant <= time[-1]:
+            raise PhaseError(f"the run does not reach {instant * 1e9:.2f} ns")
+        if column not in table:
+            raise PhaseError(f"no column {column}")
+        volts = float(np.interp(instant, time, table[column]))
+        good = volts > (1 - margin) * supply if expected else volts < margin * supply
+        if not good:
+            failed.append((instant, column, expected, volts))
+    return failed

@@ -132,6 +132,9 @@ class Network:
         conductance = np.zeros((self.size, self.size))
         conductance[IN, IN] += 1.0 / self.params.source_ohm
         conductance[OUT, OUT] += 1.0 / self.params.load_ohm
+        idle = 1.0 - np.minimum(np.asarray(on, dtype=float), 1.0)
+        conductance[self.plate_a, self.plate_a] += idle * self.params.plate_leak_in_siemens
+        conductance[self.plate_b, self.plate_b] += idle * self.params.plate_leak_out_siemens
         for (i, j), ohm in zip(self.switch_nodes, self.switch_resistances(on)):
             g = 0.0 if math.isinf(ohm) else 1.0 / ohm
             conductance[i, i] += g

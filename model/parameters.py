@@ -37,7 +37,10 @@ class FilterParameters:
     plates on the RFIN and RFOUT sides apart, in place of ``plate_farad``. ``bridge_farad``
     couples RFIN to RFOUT directly. ``channel_farad`` is one switch's gate-channel
     capacitance when fully on, which exists only while the switch conducts and then sits
-    half on each terminal; it needs capacitance to ground at every port and plate. ``off_ohm`` is the off resistance of one switch,
+    half on each terminal; it needs capacitance to ground at every port and plate.
+    ``plate_leak_in_siemens`` and ``plate_leak_out_siemens`` are the small-signal leakage of
+    an idle plate to ground on each side, taken at the voltage that the switches' charge
+    injection leaves it at, and act in proportion to the path's share of being off. ``off_ohm`` is the off resistance of one switch,
     infinite unless a leakage figure is given.
 
     ``profile`` replaces the windows with switches that change gradually: a sequence of
@@ -68,6 +71,8 @@ class FilterParameters:
     bridge_farad: float = 0.0
     profile: tuple = field(default=None)
     channel_farad: float = 0.0
+    plate_leak_in_siemens: float = 0.0
+    plate_leak_out_siemens: float = 0.0
 
     def __post_init__(self):
         if isinstance(self.paths, bool) or not isinstance(self.paths, int):
@@ -86,6 +91,8 @@ class FilterParameters:
             "port_out_farad": _finite("port_out_farad", self.port_out_farad, 0.0),
             "bridge_farad": _finite("bridge_farad", self.bridge_farad, 0.0),
             "channel_farad": _finite("channel_farad", self.channel_farad, 0.0),
+            "plate_leak_in_siemens": _finite("plate_leak_in_siemens", self.plate_leak_in_siemens, 0.0),
+            "plate_leak_out_siemens": _finite("plate_leak_out_siemens", self.plate_leak_out_siemens, 0.0),
         }
         for name in ("plate_in_farad", "plate_out_farad"):
             value = getattr(self, name)

@@ -4,12 +4,34 @@
 .include controller_rtl.spice
 .include notch_core.spice
 
+* filter with the controller's RTL, for the normal-mode benches
 .subckt stopnotch VDD VSS RFIN RFOUT CLK RESET_N TEST STROBE FORCE_P FORCE_N SENSE_P SENSE_N
-
-* controller
 XCONTROL RESET_N TEST STROBE RUN HOLD_N0 HOLD_N1 HOLD_N2 HOLD_N3 HOLD_N4 HOLD_N5 HOLD_N6 HOLD_N7
 + PLATE_SEL0 PLATE_SEL1 PLATE_SEL2 PLATE_SEL3 PLATE_SEL4 PLATE_SEL5 PLATE_SEL6 PLATE_SEL7 PLATE_SEL8 PLATE_SEL9 PLATE_SEL10 PLATE_SEL11 PLATE_SEL12 PLATE_SEL13 PLATE_SEL14 PLATE_SEL15
 + PORT_SEL0 PORT_SEL1 VDD VSS controller_rtl
+XFILTER VDD VSS RFIN RFOUT CLK FORCE_P FORCE_N SENSE_P SENSE_N
++ RUN HOLD_N0 HOLD_N1 HOLD_N2 HOLD_N3 HOLD_N4 HOLD_N5 HOLD_N6 HOLD_N7
++ PLATE_SEL0 PLATE_SEL1 PLATE_SEL2 PLATE_SEL3 PLATE_SEL4 PLATE_SEL5 PLATE_SEL6 PLATE_SEL7 PLATE_SEL8 PLATE_SEL9 PLATE_SEL10 PLATE_SEL11 PLATE_SEL12 PLATE_SEL13 PLATE_SEL14 PLATE_SEL15
++ PORT_SEL0 PORT_SEL1 stopnotch_filter
+.ends stopnotch
+
+* filter with the routed controller in standard cells
+* The deck includes controller_routed.spice, which the flow target writes under build/.
+.subckt stopnotch_routed VDD VSS RFIN RFOUT CLK RESET_N TEST STROBE FORCE_P FORCE_N SENSE_P SENSE_N
+XCONTROL RESET_N TEST STROBE RUN HOLD_N0 HOLD_N1 HOLD_N2 HOLD_N3 HOLD_N4 HOLD_N5 HOLD_N6 HOLD_N7
++ PLATE_SEL0 PLATE_SEL1 PLATE_SEL2 PLATE_SEL3 PLATE_SEL4 PLATE_SEL5 PLATE_SEL6 PLATE_SEL7 PLATE_SEL8 PLATE_SEL9 PLATE_SEL10 PLATE_SEL11 PLATE_SEL12 PLATE_SEL13 PLATE_SEL14 PLATE_SEL15
++ PORT_SEL0 PORT_SEL1 VDD VSS controller_routed
+XFILTER VDD VSS RFIN RFOUT CLK FORCE_P FORCE_N SENSE_P SENSE_N
++ RUN HOLD_N0 HOLD_N1 HOLD_N2 HOLD_N3 HOLD_N4 HOLD_N5 HOLD_N6 HOLD_N7
++ PLATE_SEL0 PLATE_SEL1 PLATE_SEL2 PLATE_SEL3 PLATE_SEL4 PLATE_SEL5 PLATE_SEL6 PLATE_SEL7 PLATE_SEL8 PLATE_SEL9 PLATE_SEL10 PLATE_SEL11 PLATE_SEL12 PLATE_SEL13 PLATE_SEL14 PLATE_SEL15
++ PORT_SEL0 PORT_SEL1 stopnotch_filter
+.ends stopnotch_routed
+
+* everything but the controller
+.subckt stopnotch_filter VDD VSS RFIN RFOUT CLK FORCE_P FORCE_N SENSE_P SENSE_N
++ RUN HOLD_N0 HOLD_N1 HOLD_N2 HOLD_N3 HOLD_N4 HOLD_N5 HOLD_N6 HOLD_N7
++ PLATE_SEL0 PLATE_SEL1 PLATE_SEL2 PLATE_SEL3 PLATE_SEL4 PLATE_SEL5 PLATE_SEL6 PLATE_SEL7 PLATE_SEL8 PLATE_SEL9 PLATE_SEL10 PLATE_SEL11 PLATE_SEL12 PLATE_SEL13 PLATE_SEL14 PLATE_SEL15
++ PORT_SEL0 PORT_SEL1
 
 * ring counter
 XCOUNTER CLKW RUN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDD VSS counter
@@ -96,4 +118,4 @@ CWPHASE7B PHASE7 VSS 20f
 CWRFIN RFIN VSS 60f
 CWRFOUT RFOUT VSS 60f
 
-.ends stopnotch
+.ends stopnotch_filter

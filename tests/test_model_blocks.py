@@ -164,3 +164,45 @@ def test_read_columns_refuses_garbled(tmp_path):
     bad.write_text(" time phase0 phase1\n 0 1\n 1e-12 1.1\n")
     with pytest.raises(ValueError):
         blocks.read_columns(bad)
+
+
+def test_channel_capacitance_is_on_less_off():
+    assert blocks.channel_capacitance("channel_record on_farad=2.5e-13 off_farad=1.5e-13") == pytest.approx(1.0e-13)
+    with pytest.raises(ValueError, match="positive channel"):
+        blocks.channel_capacitance("channel_record on_farad=1.5e-13 off_farad=2.5e-13")
+    with pytest.raises(ValueError, match="one channel_record"):
+        blocks.channel_capacitance("channel_record on_farad=2.5e-13")
+
+
+def leak_log(scale_in=1.0, scale_out=1.0):
+    lines = []
+    for side, scale in ((0, scale_in), (1, scale_out)):
+        for volts in np.arange(-0.25, 0.1, 0.005):
+            current = -scale * 1e-6 * math.exp(-(volts + 0.1) / 0.04)
+            lines.append(f"leak_record side={side} volts={volts:.4f} current={current:.6e}")
+    return "\n".join(lines)
+
+
+def test_leak_conductance_is_the_slope_at_the_idle_voltage():
+    curves = blocks.plate_leakage(leak_log(1.0, 3.0))
+    # exponential of 40 mV: slope = current / 40 mV, so 25 uS at -0.1 V for 1 uA
+    assert blocks.leak_conductance(*curves[0], -0.1) == pytest.approx(25e-6, rel=0.02)
+    assert blocks.leak_conductance(*curves[1], -0.1) == pytest.approx(75e-6, rel=0.02)
+    assert blocks.leak_conductance(*curves[0], -0.14) == pytest.approx(25e-6 * math.exp(1), rel=0.02)
+    with pytest.raises(ValueError, match="outside"):
+        blocks.leak_conductance(*curves[0], -0.4)
+
+
+def test_plate_leakage_needs_both_sides():
+    text = "\n".join(line for line in leak_log().splitlines() if "side=1" not in line)
+    with pytest.raises(ValueError, match="side 0"):
+        blocks.plate_leakage(text)
+
+
+def test_off_plate_volts_reads_only_the_idle_stretch():
+    time = np.linspace(0, 1, 1000)
+    share = np.where(time < 0.125, 1.0, 0.0)
+    plate = np.where(time < 0.125, 0.1, -0.1)
+    assert blocks.off_plate_volts(time, share, plate) == pytest.approx(-0.1)
+    with pytest.raises(ValueError):
+        blocks.off_plate_volts(time, np.ones_like(time), plate)

@@ -88,3 +88,11 @@ def test_profile_must_tile_one_period():
         FilterParameters(**BASE, profile=((0.0, period / 2, (1, 0, 0, 0)),))
     with pytest.raises(ValueError, match="shares"):
         FilterParameters(**BASE, profile=((0.0, period, (1, 0, 0)),))
+
+
+def test_plate_leakage_lowers_the_notch():
+    eight = {**BASE, "paths": 8}
+    dry = notch_figures(FilterParameters(**eight))
+    leaky = notch_figures(FilterParameters(**eight, plate_leak_in_siemens=1e-4, plate_leak_out_siemens=1e-4))
+    assert leaky["depth_db"] < dry["depth_db"] - 1
+    assert leaky["il_db"] > dry["il_db"]

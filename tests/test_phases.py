@@ -231,14 +231,36 @@ def test_post_script_fails_without_input(tmp_path):
     assert "phase_errors" not in done.stdout
 
 
+def selects_in_test_mode(plate_sel3_at_end=0.0):
+    """Controller outputs as the startup bench's test sequence should leave them, 0 to 30 ns."""
+    time = np.linspace(0, 30e-9, 301)
+    index2 = (time > 17e-9) & (time < 22e-9)
+    index3 = (time >= 22e-9) & (time < 23.5e-9)
+    in_test = (time > 10.5e-9) & (time < 23.5e-9)
+    high = 1.2
+    return {
+        "time": time,
+        "v(test)": np.where(in_test, high, 0.0),
+        "v(strobe)": np.zeros_like(time),
+        "v(xdut.run)": np.where(in_test, 0.0, high),
+        "v(xdut.hold_n2)": np.where(index2, 0.0, high),
+        "v(xdut.hold_n3)": np.where(index3, 0.0, high),
+        "v(xdut.plate_sel2)": np.where(index2, high, 0.0),
+        "v(xdut.plate_sel3)": np.where(index3, high, np.where(time > 24e-9, plate_sel3_at_end, 0.0)),
+        "v(xdut.port_sel0)": np.where(in_test, high, 0.0),
+    }
+
+
 def test_post_script_prints_figure(tmp_path):
     print("post script on a table with one fault")
     edges, states = hot_states({counted_index(TEST_HIGH[1]): ()})
     write_table(tmp_path / "startup_phases.txt", table(states, edges))
+    write_table(tmp_path / "startup_selects.txt", selects_in_test_mode(plate_sel3_at_end=1.2))
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "startup_post.py")],
-                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "phase_errors = 1" in done.stdout
+    assert "test_mode_errors = 1" in done.stdout
     printed = float(done.stdout.split("clock_to_phase_ps = ")[1].split()[0])
     assert printed == pytest.approx(DELAY * 1e12, abs=STEP * 1e12)
 
@@ -388,3 +410,23 @@ def test_ring_garbled_row_fails(tmp_path):
     path.write_text("\n".join(lines[:50] + [" ".join(words)] + lines[51:]))
     with pytest.raises(phases.PhaseError, match="not a number"):
         phases.read_ring_table(path)
+
+
+def select_table(run_volts, select_volts):
+    time = np.array([0.0, 1e-9, 2e-9])
+    return {"time": time, "v(xdut.run)": np.full(3, run_volts), "v(xdut.plate_sel3)": np.full(3, select_volts)}
+
+
+def test_level_errors_counts_each_wrong_level():
+    checks = [(1e-9, "v(xdut.run)", 0), (1e-9, "v(xdut.plate_sel3)", 1)]
+    assert phases.level_errors(select_table(0.0, 1.2), checks, 1.2) == []
+    assert len(phases.level_errors(select_table(1.2, 1.2), checks, 1.2)) == 1
+    assert len(phases.level_errors(select_table(0.0, 0.6), checks, 1.2)) == 1
+    assert len(phases.level_errors(select_table(1.2, 0.0), checks, 1.2)) == 2
+
+
+def test_level_errors_refuses_missing_columns_and_times():
+    with pytest.raises(phases.PhaseError, match="no column"):
+        phases.level_errors(select_table(0.0, 1.2), [(1e-9, "v(xdut.hold_n3)", 1)], 1.2)
+    with pytest.raises(phases.PhaseError, match="does not reach"):
+        phases.level_errors(select_table(0.0, 1.2), [(5e-9, "v(xdut.run)", 0)], 1.2)
