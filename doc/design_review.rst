@@ -41,7 +41,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - A 15 ps phase overlap joins neighbouring capacitors and costs about 3 dB of notch at fast_hot, and the ideal model ignores the conduction window.
      - serious
      - No overlap at any corner and at most 20 ps of gap at the slow corners, and the model takes the measured window.
-     - ``phase_window`` at every corner at 3.6 GHz (phase retimer records) and ``notch`` at every corner. The retimed phases leave a 3.9 ps overlap at fast_hot and 24 to 28 ps of gap at the slow corners (``budget_phase_gap``). The model is not built yet: ``model``.
+     - ``phase_window`` at every corner at 3.6 GHz (phase retimer records) and ``notch`` at every corner. The retimed phases leave a 3.9 ps overlap at fast_hot and 24 to 28 ps of gap at the slow corners (``budget_phase_gap``). The model takes each switch's measured conductance through its edges from a block run of the counter and drivers on the drawn core (``model`` and ``model_blocks``), and matches the transistors' notch depth within 1.0 dB at every corner (row model_agreement, design note on the model against the transistors).
    * - R7
      - A 6 Ohm switch at the old bias makes the drivers take 6.2 to 6.8 mW, leaving 5% of the power limit.
      - moderate
@@ -56,7 +56,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - With the selects registered on STROBE, dropping TEST at index 15 leaves one path held and the force pins attached, and a binary index glitches other plates onto the force pin.
      - moderate
      - Every output gated by TEST without a clock, the index cleared asynchronously while TEST is low, one bit changing per step.
-     - ``startup`` leave-test-mode case. The cocotb cases and the flow's recovery and removal timing are not built yet: ``controller_cocotb``, ``controller_flow``.
+     - ``controller`` cocotb bench with TEST falling at every index with STROBE idle, TEST rising with STROBE high, STROBE while TEST is low, and a reset test (row controller_bench), the flow's recovery and removal of TEST and RESET_N against STROBE at slow and fast corners (``controller_flow``, at least 1.2 ns), and ``startup`` with the routed controller in standard cells, which leaves test mode at every corner and checks the held path, the selects and RUN (rows startup and startup_test_mode).
    * - R10
      - With the controller as routed transistors in every bench, CI would need 90 to 130 minutes.
      - serious
