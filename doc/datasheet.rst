@@ -144,7 +144,7 @@ Blocker, noise, harmonics and wiring
 
 The largest blocker at fs = 433 MHz for 1 dB of compression of a -40 dBm wanted tone at 403 MHz is -3.9 dBm at slow_cold. At fast_hot the wanted tone keeps within 1 dB up to 0 dBm, but the notch itself gives way above about -4 dBm (``make blocker``, schematic core, design note on the blocker).
 
-The noise figure is an estimate from the model, not a simulation: thermal noise of the source and of the switches (from the measured switch resistance, not from ``.noise``) folded over 1024 harmonics. It is 1.27 to 2.38 dB at fs - 60 MHz over the corners, and 1.56 dB at 403.5 MHz with fs = 433 MHz (tt).
+The noise figure is an estimate from the model, not a simulation: thermal noise of the source and of the switches (from the measured switch resistance, not from ``.noise``) folded over 1024 harmonics. It is 1.27 to 2.38 dB over the corners at fs = 400 MHz, the worse of fs ± 60 MHz, and 1.56 dB at 403.5 MHz with fs = 433 MHz (tt).
 
 The single-ended filter also notches near 2·fs and 3·fs (model at tt: 15.6 and 10.6 dB at fs = 400 MHz), and inputs near 7·fs and 9·fs fold onto fs at -20.3 and -21.5 dB. Avoid these clock rates for the 402 to 405 MHz band (model records, ``make model-records``):
 

@@ -38,7 +38,7 @@ def test_slack_known_answer():
 
 
 def test_route_known_answer():
-    log = read(CASES / "controller_flow_route.log")
+    log = read(CASES / "controller_flow_route_excerpt.txt")
     assert route_violations(log, read(CASES / "controller_flow_route_drc.rpt")) == 2
 
 
@@ -94,6 +94,6 @@ def test_route_without_count_raises():
 
 
 def test_route_report_disagrees_raises():
-    log = read(CASES / "controller_flow_route.log")
+    log = read(CASES / "controller_flow_route_excerpt.txt")
     with pytest.raises(FlowError):
         route_violations(log, "")

@@ -78,6 +78,10 @@ You need ngspice, Icarus Verilog, Magic and Netgen (which `signoff` drives), KLa
 | `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges (`records/crossings.toml`) |
 | `make blocker` | sweeps a blocker at fs = 433 MHz against a -40 dBm wanted tone at 403 MHz at slow_cold and fast_hot |
 | `make startup-mismatch` | runs the startup bench with 16 mismatch samples at slow_hot and fast_hot |
+| `make flow` | takes the controller through the kit's stock OpenROAD flow and writes its routed netlist for ngspice |
+| `make model-records` | builds the model from block runs at tt for fs = 100, 200, 400 and 450 MHz and writes wide S21, harmonic notches, folding and the fs ranges to avoid |
+| `make fourwire-routed` | runs the four-wire bench once per corner with the routed controller |
+| `make plots RUN=...` | writes the datasheet plots from the run folder of a `signoff run` of stopnotch |
 
 `.ci/run` installs what it needs and runs `make test`, then prints the pending list. The last three targets are records that CI does not run.
 
@@ -95,7 +99,7 @@ You need ngspice, Icarus Verilog, Magic and Netgen (which `signoff` drives), KLa
 | Controller | `rtl/controller.sv` | RUN, HOLD_N and the selects, gated by TEST, switch index stepped by STROBE |
 | Core layout | `layout/notch_core.py` | the notch core from the kit's PCells, with its resistance table |
 
-The controller acts in the whole-filter benches as its RTL, through ngspice's d_cosim with Icarus (`spice/controller_rtl.spice`), with 88 ps output edges.
+The controller acts in the normal-mode whole-filter benches as its RTL, through ngspice's d_cosim with Icarus (`spice/controller_rtl.spice`), with 88 ps output edges. The startup bench, which steps it through test mode, runs the routed controller in the kit's standard cells (`make flow`, `spice/controller_routed.spice`).
 
 ## Layout
 
