@@ -1,11 +1,31 @@
 # stopnotch
 
 CONFIG := signoff/stopnotch.toml
-PYTHON ?= python3
 
-.PHONY: all rtl layout extracted picture typical test pytest signoff clean
+# Python environment with the packages in requirements.txt
+# The benches' post scripts run as python3 from PATH, so the environment goes first on it.
+VENV := build/venv
+PYTHON ?= $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv check-kit rtl layout extracted picture typical test pytest signoff clean
 
 all: rtl
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	@echo "make: building the Python environment in $(VENV)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+# Kit and tools that every simulation needs
+check-kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2"; exit 1; }
+	@for tool in ngspice iverilog magic netgen signoff; do \
+	    command -v $$tool >/dev/null || { echo "make: $$tool is not installed"; exit 1; }; done
 
 # Icarus image of the controller for d_cosim
 rtl: build/rtl/controller.vvp
@@ -21,25 +41,35 @@ ROUTED_CONTROLLER := build/flow/controller_routed.spice
 .PHONY: flow
 flow: $(ROUTED_CONTROLLER)
 
-$(ROUTED_CONTROLLER): rtl/controller.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/routed_netlist.py
+$(ROUTED_CONTROLLER): rtl/controller.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/routed_netlist.py $(VENV)/done
 	flow/run.sh build/flow
 	$(PYTHON) flow/routed_netlist.py build/flow/results/ihp-sg13g2/controller/base/6_final.cdl $(STDCELL_SPICE) $@
 
 # Core layout from the kit's PCells, sizes read from the schematic; needs KLayout's Python module
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+# Take the module from PYTHON_EXE where it has it, or else from the environment.
+KLAYOUT_PYTHON ?= $(shell test -n "$(PYTHON_EXE)" && "$(PYTHON_EXE)" -c "import klayout.db" 2>/dev/null && echo "$(PYTHON_EXE)")
+ifeq ($(KLAYOUT_PYTHON),)
+KLAYOUT_PYTHON := $(CURDIR)/$(VENV)/bin/python
+KLAYOUT_DEPENDS := $(VENV)/klayout
+endif
+
+$(VENV)/klayout: $(VENV)/done
+	@echo "make: PYTHON_EXE has no klayout module, so it goes into $(VENV)"
+	$(VENV)/bin/python -m pip install -q klayout
+	touch $@
 CORE_GDS := build/layout/notch_core.gds
 CORE_VIEW := build/layout/notch_core_extracted.spice
 CORE_SCHEMATIC := spice/notch_core.spice spice/switch_core.spice spice/bias.spice spice/test_mux.spice
 
 layout: $(CORE_GDS)
 
-$(CORE_GDS): layout/notch_core.py spice/switch_core.spice spice/bias.spice
+$(CORE_GDS): layout/notch_core.py spice/switch_core.spice spice/bias.spice $(KLAYOUT_DEPENDS) | check-kit
 	$(KLAYOUT_PYTHON) layout/notch_core.py $@
 
 # Magic's netlist of the core with each transistor's fingers merged
 extracted: $(CORE_VIEW)
 
-$(CORE_VIEW): $(CORE_GDS) layout/merge_fingers.py $(CORE_SCHEMATIC)
+$(CORE_VIEW): $(CORE_GDS) layout/merge_fingers.py $(CORE_SCHEMATIC) $(VENV)/done
 	signoff extract signoff/notch_core.toml -D view= --to build/layout/magic --out build/layout/magic.log
 	$(PYTHON) layout/merge_fingers.py build/layout/magic/notch_core.spice $@
 
@@ -47,20 +77,20 @@ $(CORE_VIEW): $(CORE_GDS) layout/merge_fingers.py $(CORE_SCHEMATIC)
 picture: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(CORE_GDS) doc/notch_core_layout.png
 
-# Filter at typical, fs = 400 MHz
-typical: rtl
-	signoff sim $(CONFIG) notch --corner tt --at fs=4e8 --samples 0
+# Filter at typical, fs = 400 MHz, with its own rows (records/typical.toml)
+typical: check-kit venv rtl extracted
+	signoff run records/typical.toml
 
 # Measurement tests, then the whole sign-off
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration in signoff/, the copied limits aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl layout extracted flow
+signoff: check-kit venv rtl layout extracted flow
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Records outside CI, two simulations at a time
@@ -103,15 +133,27 @@ fourwire-routed: rtl layout extracted flow
 # Model records: block runs at tt for four clock rates, then wide S21, harmonic notches, folding
 MODEL_RECORD_RUNS := build/signoff/model-records
 
-model-records: rtl layout extracted flow
-	signoff sim $(CONFIG) model_blocks --corner tt --at fs=1e8,2e8,4e8,4.5e8 --samples 0 -j $(RECORD_JOBS) --out $(MODEL_RECORD_RUNS)
+# The fs list holds a point near each harmonic notch that can reach 402 to 405 MHz (4, 3 and 2 fs),
+# because every figure comes from a model built from block runs at its own fs.
+MODEL_RECORD_FS := 1e8,1.0094e8,1.345e8,2.0175e8,4e8,4.33e8,4.5e8
+
+model-records: check-kit venv rtl extracted
+	signoff sim $(CONFIG) model_blocks --corner tt --at fs=$(MODEL_RECORD_FS) --samples 0 -j $(RECORD_JOBS) --out $(MODEL_RECORD_RUNS)
 	$(PYTHON) benches/model_records.py $(MODEL_RECORD_RUNS)/spec/model_blocks build/records/model
+
+# Model against the transistors at 100 and 450 MHz at every corner, a whole-filter run each
+MODEL_AGREEMENT_RUNS := build/signoff/model-agreement
+
+.PHONY: model-agreement
+model-agreement: check-kit venv rtl extracted
+	signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_hot --at fs=1e8,4.5e8 --samples 0 -j $(RECORD_JOBS) --out $(MODEL_AGREEMENT_RUNS); \
+	status=$$?; grep -H "notch_error_db\|rejection_error_db\|filter_depth_db\|model_depth_db" $(MODEL_AGREEMENT_RUNS)/spec/model/*/command.log; exit $$status
 
 # Datasheet plots from the run folder of a signoff run of stopnotch
 RUN ?= build/signoff/stopnotch
 
-plots:
-	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) doc/plots.py $(RUN)
+plots: venv
+	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) doc/plots.py $(RUN) $(MODEL_RECORD_RUNS)/spec/model_blocks
 
 clean:
 	rm -rf build

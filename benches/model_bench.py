@@ -18,6 +18,8 @@ import notch_post  # noqa: E402
 from model import FilterParameters, figures, noise  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
+# board coupling capacitor at each port, as in the notch bench
+BOARD_FARAD = 1e-9
 ERRORS = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
     r"no such command|Unable to open input file|can not be reused|Message: .*(failed to|cannot open|mismatched)|"
@@ -113,6 +115,8 @@ def read_blocks(folder, fs, vdd):
         port_out_farad=capacitance["port_out_farad"],
         bridge_farad=max(capacitance["bridge_farad"], 0.0),
         profile=profile,
+        board_farad=BOARD_FARAD,
+        feed_ohm=capacitance["feed_ohm"],
     )
     printed = {
         "switch_ohm": resistance["switch_ohm"],
@@ -125,6 +129,7 @@ def read_blocks(folder, fs, vdd):
         "port_in_pf": capacitance["port_in_farad"] * 1e12,
         "port_out_pf": capacitance["port_out_farad"] * 1e12,
         "bridge_ff": capacitance["bridge_farad"] * 1e15,
+        "feed_kohm": capacitance["feed_ohm"] / 1e3,
         "channel_pf": channel * 1e12,
         "idle_plate_in_v": idle_volts[0],
         "idle_plate_out_v": idle_volts[1],
@@ -148,6 +153,9 @@ def main():
     if not header or not netlist:
         raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
+    if not kelvin > 200:
+        raise RuntimeError("SIGNOFF_TEMP must give the corner's temperature in C")
     fs = float(os.environ.get("SIGNOFF_FS", "4e8"))
     folder.mkdir(parents=True, exist_ok=True)
     controller = ROOT / "build" / "rtl" / "controller.vvp"
@@ -162,7 +170,8 @@ def main():
     model = figures.notch_figures(params)
     for name, value in model.items():
         print(f"model_{name} = {value:.4f}")
-    estimate = noise.passband_noise_estimate(params)
+    # Switch noise at the corner's temperature; the source stays at 290 K by definition of F.
+    estimate = noise.passband_noise_estimate(params, switch_kelvin=kelvin)
     print(f"nf_db = {estimate['nf_estimate_db']:.4f}")
     if options.blocks:
         return

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Datasheet plots from one sign-off run of stopnotch.
 
-Writes doc/datasheet_s21.png, doc/datasheet_rejection.png, doc/datasheet_fourwire.png and,
-through KLayout's Python, doc/notch_core_layout.png. The plots are generated files; run
-`make plots RUN=build/signoff/stopnotch` after a `signoff run` to write them again.
+Writes doc/datasheet_s21.png, doc/datasheet_rejection.png, doc/datasheet_power.png,
+doc/datasheet_fourwire.png and, through KLayout's Python, doc/notch_core_layout.png. The plots
+are generated files; run `make plots RUN=build/signoff/stopnotch` after a `signoff run` and
+`make model-records` to write them again.
 """
 
 import argparse
@@ -51,6 +52,7 @@ def supply(folder):
 def s21_plot(run, out):
     folder = run / "spec" / "model" / "tt_fs_400000000.0"
     params, _ = model_bench.read_blocks(folder, 4e8, supply(folder))
+    params.require_built_here("the S21 plot")
     measured = notch_post.figures(spectra.read_wrdata(folder / "filter" / "notch.txt"), 4e8,
                                   notch_post.deck_value(folder / "filter", "tone_start_s"),
                                   notch_post.deck_value(folder / "filter", "settle_s"), supply(folder))
@@ -71,16 +73,23 @@ def s21_plot(run, out):
     plt.close(figure)
 
 
-def rejection_plot(run, out):
-    folder = run / "spec" / "model" / "tt_fs_400000000.0"
-    params, _ = model_bench.read_blocks(folder, 4e8, supply(folder))
-    grid = np.arange(100e6, 451e6, 10e6)
-    model = []
-    for fs in grid:
-        scaled = params.at_fs(fs)
-        model.append(figures.notch_figures(scaled)["rejection_db"])
+def built_models(sweep):
+    """Models built from the block runs of a model-records sweep, one per fs, lowest fs first."""
+    import model_records
+
+    models = []
+    for fs, folder in model_records.runs(sweep):
+        params, _ = model_bench.read_blocks(folder, fs, supply(folder))
+        params.require_built_here("the rejection plot")
+        models.append(params)
+    return models
+
+
+def rejection_plot(run, sweep, out):
+    models = built_models(sweep)
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(grid / 1e6, model, color="tab:blue", label="model, tt")
+    axis.plot([params.fs_hz / 1e6 for params in models], [figures.notch_figures(params)["rejection_db"] for params in models],
+              "D--", color="tab:blue", label="model, tt (built at each fs)")
     for corner in CORNERS:
         points = []
         for fs in (1e8, 4e8, 4.5e8):
@@ -98,6 +107,27 @@ def rejection_plot(run, out):
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(out / "datasheet_rejection.png", dpi=100)
+    plt.close(figure)
+
+
+def power_plot(run, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        points = []
+        for fs in (1e8, 4e8, 4.5e8):
+            path = run / "spec" / "notch" / f"{corner}_fs_{fs:.1f}"
+            if path.is_dir():
+                points.append((fs / 1e6, printed(path, "notch")["power_mw"]))
+        if not points:
+            raise ValueError(f"no notch runs at {corner} in {run}")
+        axis.plot(*zip(*points), MARKERS[corner] + "-", label=corner, linewidth=0.8)
+    axis.axhline(10, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("fs (MHz)")
+    axis.set_ylabel("supply power (mW)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_power.png", dpi=100)
     plt.close(figure)
 
 
@@ -120,13 +150,15 @@ def fourwire_plot(run, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run folder of signoff run signoff/stopnotch.toml")
+    parser.add_argument("sweep", help="the model_blocks folder of make model-records, one run per fs")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "notch_core.gds"))
     options = parser.parse_args()
     run, out = Path(options.run), Path(options.out)
     print(f"plots: reading {run}", file=sys.stderr)
     s21_plot(run, out)
-    rejection_plot(run, out)
+    rejection_plot(run, Path(options.sweep), out)
+    power_plot(run, out)
     fourwire_plot(run, out)
     klayout = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE")
     if not klayout:

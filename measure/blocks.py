@@ -163,11 +163,14 @@ def capacitances(text):
             break
     else:
         raise ValueError("the path fit did not converge")
+    # The port's conductance with every path off is its bias feed to the decoupled VB.
+    feed_siemens = table[(0, 1, high)][0].real
     results = {
         "port_in_farad": port_in, "port_out_farad": port_out, "plate_in_farad": plate_in,
         "plate_out_farad": plate_out, "bridge_farad": bridge, "path_farad": path_farad, "ac_switch_ohm": switch_ohm,
+        "feed_ohm": 1 / feed_siemens if feed_siemens > 0 else -1.0,
     }
-    for name in ("port_in_farad", "port_out_farad", "plate_in_farad", "plate_out_farad", "path_farad", "ac_switch_ohm"):
+    for name in ("port_in_farad", "port_out_farad", "plate_in_farad", "plate_out_farad", "path_farad", "ac_switch_ohm", "feed_ohm"):
         if not results[name] > 0:
             raise ValueError(f"{name} reads {results[name]:.4g}, not positive")
     return results

@@ -101,34 +101,47 @@ def harmonic_notch_figures(params, network=None):
     return {"depth_2fs_db": float(depth[0]), "depth_3fs_db": float(depth[1])}
 
 
-def _ranges(grid, flags, step):
-    """Merge flagged grid points into (low, high) ranges, half a step wide on each side."""
-    ranges = []
-    for value, flagged in zip(grid, flags):
-        if not flagged:
-            continue
-        if ranges and value - ranges[-1][1] <= step * 1.01:
-            ranges[-1][1] = value
-        else:
-            ranges.append([value, value])
-    return [(float(low - step / 2), float(high + step / 2)) for low, high in ranges]
+def notch_span(params, order, limit_db=1.0, offset_hz=OFFSET_HZ, step_hz=0.05e6, reach_hz=40e6):
+    """Frequencies below and above order * fs where the loss exceeds the passband loss by limit_db.
+
+    Returns (low_hz, high_hz) around order * fs, or None where the harmonic notch never costs
+    that much. The model must be built from block runs at its own fs.
+    """
+    params.require_built_here(f"notch near {order} fs")
+    centre = order * params.fs_hz
+    grid = np.arange(centre - reach_hz, centre + reach_hz + step_hz / 2, step_hz)
+    network = Network(params)
+    gains = db(harmonic.s21(params, np.concatenate([grid, [params.fs_hz - offset_hz, params.fs_hz + offset_hz]]), network))
+    reference = max(-gains[-2], -gains[-1])
+    harmful = -gains[:-2] - reference > limit_db
+    if not harmful.any():
+        return None
+    inside = np.flatnonzero(harmful)
+    if inside[0] == 0 or inside[-1] == grid.size - 1:
+        raise ValueError(f"the notch near {order} fs is wider than the {reach_hz / 1e6:g} MHz searched")
+    return float(grid[inside[0]]), float(grid[inside[-1]])
 
 
-def fs_ranges_to_avoid(params, band_hz=BAND_HZ, fs_range_hz=(100e6, 450e6), step_hz=0.5e6, limit_db=1.0, offset_hz=OFFSET_HZ):
-    """fs ranges that hurt a receive band, from the harmonic model.
+def fs_ranges_to_avoid(models, band_hz=BAND_HZ, fs_range_hz=(100e6, 450e6), limit_db=1.0, offset_hz=OFFSET_HZ, near_share=0.05):
+    """fs ranges that hurt a receive band, from models built from block runs at their own fs.
 
-    A harmonic notch costs too much where, at some frequency in the band (0.5 MHz
-    apart), the loss exceeds the filter's own passband loss (il_db at fs -/+ offset) by
-    more than limit_db and the nearest multiple h fs of that frequency has h >= 2 and is
-    not a multiple of the path count. A clock spur range is where some multiple h fs
-    lies in the band. Windows keep their share of the period as fs moves.
+    A clock spur range is where some multiple h fs lies in the band. A harmonic notch
+    range is where the band meets the span of the notch near h fs (h >= 2, not a multiple
+    of the path count) in which the loss exceeds the passband loss by limit_db. Each span
+    is read from the built model whose fs lies nearest to the range, and only from one
+    within near_share of it; a range with no model that near is reported as not covered.
 
     Returns a list of dicts with low_hz, high_hz, reason and harmonic, sorted by low_hz.
     """
     low_band, high_band = band_hz
     low_fs, high_fs = fs_range_hz
-    if not (0 < low_band < high_band and 0 < low_fs < high_fs and step_hz > 0):
+    if not (0 < low_band < high_band and 0 < low_fs < high_fs):
         raise ValueError(f"band {band_hz} or fs range {fs_range_hz} is empty or not positive")
+    if not models:
+        raise ValueError("no models built from block runs")
+    for params in models:
+        params.require_built_here("fs ranges to avoid")
+    paths = models[0].paths
     found = []
 
     # clock spurs
@@ -138,21 +151,25 @@ def fs_ranges_to_avoid(params, band_hz=BAND_HZ, fs_range_hz=(100e6, 450e6), step
             found.append({"low_hz": low, "high_hz": high, "reason": f"clock spur at {order} fs in the band", "harmonic": order})
 
     # harmonic notches
-    band = np.arange(low_band, high_band + 1.0, 0.5e6)
-    grid = np.arange(low_fs, high_fs + step_hz / 2, step_hz)
-    shared_modes = {}
-    costs = {}
-    for fs in grid:
-        scaled = params.at_fs(fs)
-        network = Network(scaled, shared_modes)
-        gains = db(harmonic.s21(scaled, np.concatenate([band, [fs - offset_hz, fs + offset_hz]]), network))
-        reference = max(-gains[-2], -gains[-1])
-        nearest = np.rint(band / fs).astype(int)
-        harmful = (nearest >= 2) & (nearest % params.paths != 0) & (-gains[:-2] - reference > limit_db)
-        for order in set(nearest[harmful].tolist()):
-            costs.setdefault(order, set()).add(float(fs))
-    for order, flagged in sorted(costs.items()):
-        for low, high in _ranges(grid, [fs in flagged for fs in grid], step_hz):
-            low, high = max(low, low_fs), min(high, high_fs)
-            found.append({"low_hz": low, "high_hz": high, "reason": f"harmonic notch near {order} fs costs more than {limit_db:g} dB in the band", "harmonic": order})
+    for order in range(2, int(high_band / low_fs) + 1):
+        if order % paths == 0:
+            continue
+        centre = 0.5 * (low_band + high_band) / order
+        if not low_fs <= centre <= high_fs:
+            continue
+        nearest = min(models, key=lambda params: abs(params.fs_hz - centre))
+        if abs(nearest.fs_hz - centre) > near_share * centre:
+            found.append({"low_hz": centre, "high_hz": centre, "harmonic": order,
+                          "reason": f"harmonic notch near {order} fs not covered: no model built within {near_share:.0%} of this fs"})
+            continue
+        span = notch_span(nearest, order, limit_db, offset_hz)
+        if span is None:
+            continue
+        below = order * nearest.fs_hz - span[0]
+        above = span[1] - order * nearest.fs_hz
+        low, high = max((low_band - above) / order, low_fs), min((high_band + below) / order, high_fs)
+        if low <= high:
+            found.append({"low_hz": low, "high_hz": high, "harmonic": order,
+                          "reason": f"harmonic notch near {order} fs costs more than {limit_db:g} dB in the band "
+                                    f"(model built at {nearest.fs_hz / 1e6:g} MHz)"})
     return sorted(found, key=lambda entry: entry["low_hz"])

@@ -27,7 +27,10 @@ def _phi1(x):
 class Network:
     """The eight-path notch as a linear periodically switched RC network.
 
-    Nodes are RFIN, RFOUT, then plates A_0 .. A_{N-1} and B_0 .. B_{N-1}. Every switch is
+    Nodes are RFIN, RFOUT, then plates A_0 .. A_{N-1} and B_0 .. B_{N-1}, then, when the
+    parameters give board coupling capacitors, the source and load sides of those
+    capacitors (``source_node`` and ``load_node``; otherwise these are RFIN and RFOUT).
+    Every switch is
     a resistor, ``switch_ohm`` inside its path's window and ``off_ohm`` outside it, so the
     network is linear and time-invariant between window edges. Each interval is solved
     exactly from the modes of its own conductance and capacitance matrices (generalised
@@ -54,6 +57,10 @@ class Network:
         self.size = 2 + 2 * paths
         self.plate_a = 2 + np.arange(paths)
         self.plate_b = 2 + paths + np.arange(paths)
+        self.source_node, self.load_node = IN, OUT
+        if params.board_farad > 0:
+            self.source_node, self.load_node = self.size, self.size + 1
+            self.size += 2
 
         # capacitance matrix
         ground = np.zeros(self.size)
@@ -67,11 +74,14 @@ class Network:
         capacitance[OUT, OUT] += params.bridge_farad
         capacitance[IN, OUT] -= params.bridge_farad
         capacitance[OUT, IN] -= params.bridge_farad
-        for a, b in zip(self.plate_a, self.plate_b):
-            capacitance[a, a] += params.path_farad
-            capacitance[b, b] += params.path_farad
-            capacitance[a, b] -= params.path_farad
-            capacitance[b, a] -= params.path_farad
+        series = list(zip(self.plate_a, self.plate_b, [params.path_farad] * paths))
+        if params.board_farad > 0:
+            series += [(self.source_node, IN, params.board_farad), (OUT, self.load_node, params.board_farad)]
+        for a, b, farad in series:
+            capacitance[a, a] += farad
+            capacitance[b, b] += farad
+            capacitance[a, b] -= farad
+            capacitance[b, a] -= farad
         self.capacitance = capacitance
 
         # split into charged and algebraic directions
@@ -130,13 +140,17 @@ class Network:
 
     def conductance(self, on):
         conductance = np.zeros((self.size, self.size))
-        conductance[IN, IN] += 1.0 / self.params.source_ohm
-        conductance[OUT, OUT] += 1.0 / self.params.load_ohm
+        conductance[self.source_node, self.source_node] += 1.0 / self.params.source_ohm
+        conductance[self.load_node, self.load_node] += 1.0 / self.params.load_ohm
+        if not math.isinf(self.params.feed_ohm):
+            conductance[IN, IN] += 1.0 / self.params.feed_ohm
+            conductance[OUT, OUT] += 1.0 / self.params.feed_ohm
+
+        # An idle plate leaks through its own off switch, so the leakage runs from plate to port.
         idle = 1.0 - np.minimum(np.asarray(on, dtype=float), 1.0)
-        conductance[self.plate_a, self.plate_a] += idle * self.params.plate_leak_in_siemens
-        conductance[self.plate_b, self.plate_b] += idle * self.params.plate_leak_out_siemens
-        for (i, j), ohm in zip(self.switch_nodes, self.switch_resistances(on)):
-            g = 0.0 if math.isinf(ohm) else 1.0 / ohm
+        leaks = np.concatenate([idle * self.params.plate_leak_in_siemens, idle * self.params.plate_leak_out_siemens])
+        conductances = [0.0 if math.isinf(ohm) else 1.0 / ohm for ohm in self.switch_resistances(on)]
+        for (i, j), g in zip(self.switch_nodes + self.switch_nodes, conductances + leaks.tolist()):
             conductance[i, i] += g
             conductance[j, j] += g
             conductance[i, j] -= g
@@ -188,13 +202,13 @@ class Network:
     def source_drive(self):
         """Unit EMF behind the source resistance at RFIN, same for every interval."""
         column = np.zeros((self.size, 1))
-        column[IN, 0] = 1.0 / self.params.source_ohm
+        column[self.source_node, 0] = 1.0 / self.params.source_ohm
         return [column] * len(self.intervals)
 
     def load_drive(self):
         """Unit EMF behind the load resistance at RFOUT."""
         column = np.zeros((self.size, 1))
-        column[OUT, 0] = 1.0 / self.params.load_ohm
+        column[self.load_node, 0] = 1.0 / self.params.load_ohm
         return [column] * len(self.intervals)
 
     def noise_drive(self):
@@ -207,7 +221,7 @@ class Network:
         drives = []
         for _, _, on in self.intervals:
             columns = np.zeros((self.size, 1 + 2 * self.paths))
-            columns[IN, 0] = 1.0 / math.sqrt(self.params.source_ohm)
+            columns[self.source_node, 0] = 1.0 / math.sqrt(self.params.source_ohm)
             for index, ((i, j), ohm) in enumerate(zip(self.switch_nodes, self.switch_resistances(on))):
                 weight = 0.0 if math.isinf(ohm) else 1.0 / math.sqrt(ohm)
                 columns[i, 1 + index] += weight
@@ -215,12 +229,15 @@ class Network:
             drives.append(columns)
         return drives
 
-    def response(self, frequencies, harmonics, drive=None, nodes=(IN, OUT)):
+    def response(self, frequencies, harmonics, drive=None, nodes=None):
         """Conversion gains from a drive at each frequency to each node at f + m fs.
 
         frequencies: (F,) in Hz, every one positive. harmonics: (K,) or (F, K) integers m.
+        nodes defaults to the source and load nodes.
         Returns (F, K, len(nodes), S) complex phasors per unit drive.
         """
+        if nodes is None:
+            nodes = (self.source_node, self.load_node)
         frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
         if frequencies.ndim != 1 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
             raise ValueError("frequencies must be finite and positive")
@@ -329,7 +346,7 @@ def conversion(params, frequencies, harmonic, network=None):
     harmonic = np.broadcast_to(np.asarray(harmonic), frequencies.shape)
     flip = frequencies < 0
     rows = np.where(flip, -harmonic, harmonic)[:, None]
-    gains = network.response(np.abs(frequencies), rows, nodes=(OUT,))[:, 0, 0, 0]
+    gains = network.response(np.abs(frequencies), rows, nodes=(network.load_node,))[:, 0, 0, 0]
     gains = np.where(flip, np.conj(gains), gains)
     return 2.0 * math.sqrt(params.source_ohm / params.load_ohm) * gains
 
@@ -354,10 +371,10 @@ def s_parameters(params, frequencies, network=None):
 
 def s21(params, frequencies, network=None):
     network = network or Network(params)
-    forward = network.response(frequencies, [0], nodes=(OUT,))[:, 0, 0, 0]
+    forward = network.response(frequencies, [0], nodes=(network.load_node,))[:, 0, 0, 0]
     return 2.0 * math.sqrt(params.source_ohm / params.load_ohm) * forward
 
 
 def s11(params, frequencies, network=None):
     network = network or Network(params)
-    return 2.0 * network.response(frequencies, [0], nodes=(IN,))[:, 0, 0, 0] - 1.0
+    return 2.0 * network.response(frequencies, [0], nodes=(network.source_node,))[:, 0, 0, 0] - 1.0

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import rlc
-from .harmonic import OUT, Network
+from .harmonic import Network
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -42,7 +42,7 @@ def noise_figure_estimate(params, band_hz, harmonics=1024, switch_kelvin=REFEREN
     order, inputs = order[keep], inputs[keep]
     flip = inputs < 0
     rows = np.where(flip, -order, order)[:, None]
-    gains = network.response(np.abs(inputs), rows, network.noise_drive(), nodes=(OUT,))[:, 0, 0, :]
+    gains = network.response(np.abs(inputs), rows, network.noise_drive(), nodes=(network.load_node,))[:, 0, 0, :]
     power = np.abs(gains) ** 2
 
     # densities, 4kT per column

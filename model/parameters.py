@@ -39,9 +39,15 @@ class FilterParameters:
     capacitance when fully on, which exists only while the switch conducts and then sits
     half on each terminal; it needs capacitance to ground at every port and plate.
     ``plate_leak_in_siemens`` and ``plate_leak_out_siemens`` are the small-signal leakage of
-    an idle plate to ground on each side, taken at the voltage that the switches' charge
-    injection leaves it at, and act in proportion to the path's share of being off. ``off_ohm`` is the off resistance of one switch,
-    infinite unless a leakage figure is given.
+    an idle plate through its own off switch to its port on each side, taken at the voltage
+    that the switches' charge injection leaves it at, and act in proportion to the path's
+    share of being off. ``off_ohm`` is the off resistance of one switch, infinite unless a
+    leakage figure is given.
+
+    ``board_farad`` is the board's coupling capacitor in series with each port (none when
+    zero), and ``feed_ohm`` each port's bias feed to AC ground (none when infinite).
+    ``scaled_from_hz`` is set by ``at_fs`` to the fs whose block runs the parameters came
+    from, so that a caller can refuse a model scaled from another fs.
 
     ``profile`` replaces the windows with switches that change gradually: a sequence of
     (start_s, length_s, shares) intervals that tile one period from zero, where shares
@@ -73,6 +79,9 @@ class FilterParameters:
     channel_farad: float = 0.0
     plate_leak_in_siemens: float = 0.0
     plate_leak_out_siemens: float = 0.0
+    board_farad: float = 0.0
+    feed_ohm: float = math.inf
+    scaled_from_hz: float = None
 
     def __post_init__(self):
         if isinstance(self.paths, bool) or not isinstance(self.paths, int):
@@ -93,6 +102,8 @@ class FilterParameters:
             "channel_farad": _finite("channel_farad", self.channel_farad, 0.0),
             "plate_leak_in_siemens": _finite("plate_leak_in_siemens", self.plate_leak_in_siemens, 0.0),
             "plate_leak_out_siemens": _finite("plate_leak_out_siemens", self.plate_leak_out_siemens, 0.0),
+            "board_farad": _finite("board_farad", self.board_farad, 0.0),
+            "feed_ohm": _finite("feed_ohm", self.feed_ohm, 0.0, low_open=True, allow_inf=True),
         }
         for name in ("plate_in_farad", "plate_out_farad"):
             value = getattr(self, name)
@@ -178,15 +189,23 @@ class FilterParameters:
     def at_fs(self, fs_hz):
         """The same filter at another fs, each window keeping its share of the period."""
         fs_hz = _finite("fs_hz", fs_hz, 0.0, low_open=True)
+        source = self.fs_hz if self.scaled_from_hz is None else self.scaled_from_hz
+        marked = None if fs_hz == source else source
         if self.profile is not None:
             scale = self.fs_hz / fs_hz
             profile = tuple((start * scale, length * scale, shares) for start, length, shares in self.profile)
-            return replace(self, fs_hz=fs_hz, profile=profile)
+            return replace(self, fs_hz=fs_hz, profile=profile, scaled_from_hz=marked)
         if self.windows is None:
-            return replace(self, fs_hz=fs_hz)
+            return replace(self, fs_hz=fs_hz, scaled_from_hz=marked)
         scale = self.fs_hz / fs_hz
         windows = tuple((start * scale, stop * scale) for start, stop in self.windows)
-        return replace(self, fs_hz=fs_hz, windows=windows)
+        return replace(self, fs_hz=fs_hz, windows=windows, scaled_from_hz=marked)
+
+    def require_built_here(self, what):
+        """Raise ValueError if these parameters were scaled from block runs at another fs."""
+        if self.scaled_from_hz is not None:
+            raise ValueError(f"{what}: the model at fs = {self.fs_hz / 1e6:g} MHz was scaled from block runs "
+                             f"at {self.scaled_from_hz / 1e6:g} MHz; build it from block runs at its own fs")
 
     @classmethod
     def from_figures(cls, figures, fs_hz=None):

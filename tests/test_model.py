@@ -21,6 +21,7 @@ from model import (  # noqa: E402
     write_touchstone,
 )
 from model import harmonic, rlc  # noqa: E402
+from model.harmonic import s21  # noqa: E402
 
 FS = 400e6
 SLOT = 1 / FS / 8
@@ -159,17 +160,94 @@ def test_noise_estimate():
 
 
 def test_fs_ranges_to_avoid():
-    ranges = fs_ranges_to_avoid(FilterParameters(switch_ohm=6.0), fs_range_hz=(120e6, 220e6), step_hz=1e6)
+    models = [FilterParameters(fs_hz=fs, switch_ohm=6.0) for fs in (134.5e6, 201.75e6)]
+    ranges = fs_ranges_to_avoid(models, fs_range_hz=(120e6, 220e6))
     for entry in ranges:
         print(f"avoid {entry['low_hz'] / 1e6:.1f} to {entry['high_hz'] / 1e6:.1f} MHz: {entry['reason']}")
 
     def covers(order, fs, kind):
         return any(entry["harmonic"] == order and kind in entry["reason"] and entry["low_hz"] <= fs <= entry["high_hz"] for entry in ranges)
 
-    assert covers(2, 201.75e6, "notch") and covers(2, 201.75e6, "spur")
-    assert covers(3, 134.5e6, "notch") and covers(3, 134.5e6, "spur")
+    assert covers(2, 201.75e6, "costs") and covers(2, 201.75e6, "spur")
+    assert covers(3, 134.5e6, "costs") and covers(3, 134.5e6, "spur")
     assert not any(entry["low_hz"] <= 170e6 <= entry["high_hz"] for entry in ranges)
-    assert fs_ranges_to_avoid(FilterParameters(switch_ohm=6.0), fs_range_hz=(250e6, 300e6), step_hz=2e6) == []
+    # the notch near 2 fs is wider than the spur range, which is the band over 2
+    notch = [entry for entry in ranges if entry["harmonic"] == 2 and "costs" in entry["reason"]][0]
+    assert notch["low_hz"] < 201e6 and notch["high_hz"] > 202.5e6
+    assert fs_ranges_to_avoid(models, fs_range_hz=(250e6, 300e6)) == []
+
+
+def test_fs_ranges_without_a_near_model():
+    ranges = fs_ranges_to_avoid([FilterParameters(fs_hz=400e6, switch_ohm=6.0)], fs_range_hz=(120e6, 220e6))
+    uncovered = [entry for entry in ranges if "not covered" in entry["reason"]]
+    assert {entry["harmonic"] for entry in uncovered} == {2, 3}
+
+
+def test_scaled_model_is_refused():
+    built = FilterParameters(fs_hz=400e6, switch_ohm=6.0)
+    scaled = built.at_fs(450e6)
+    assert scaled.scaled_from_hz == 400e6 and built.scaled_from_hz is None
+    # scaling back to the built fs gives the built model again
+    assert scaled.at_fs(400e6).scaled_from_hz is None
+    with pytest.raises(ValueError, match="scaled from block runs at 400 MHz"):
+        fs_ranges_to_avoid([scaled])
+    with pytest.raises(ValueError, match="scaled"):
+        scaled.require_built_here("a plot")
+    built.require_built_here("a plot")
+
+
+def _all_on(paths=8):
+    """A profile with every path on for the whole period, which makes the network time-invariant."""
+    return ((0.0, 1 / 400e6, (1.0,) * paths),)
+
+
+def _all_off(paths=8):
+    return ((0.0, 1 / 400e6, (0.0,) * paths),)
+
+
+def _ladder_s21(frequency, series_ohm, board_farad, feed_ohm):
+    """2 V(load)/Vs of 50 Ohm, board capacitor, feed to ground, series impedance, feed, board capacitor, 50 Ohm."""
+    omega = 2 * np.pi * frequency
+    admittance = np.zeros((4, 4), dtype=complex)
+    elements = [(0, None, 1 / 50), (3, None, 1 / 50), (0, 1, 1j * omega * board_farad), (2, 3, 1j * omega * board_farad),
+                (1, None, 1 / feed_ohm), (2, None, 1 / feed_ohm), (1, 2, 1 / series_ohm)]
+    for i, j, y in elements:
+        admittance[i, i] += y
+        if j is not None:
+            admittance[j, j] += y
+            admittance[i, j] -= y
+            admittance[j, i] -= y
+    volts = np.linalg.solve(admittance, np.array([1 / 50, 0, 0, 0]))
+    return 2 * volts[3]
+
+
+def test_board_capacitors_and_feeds():
+    frequency = 30e6
+    omega = 2 * np.pi * frequency
+    params = FilterParameters(fs_hz=400e6, switch_ohm=6.0, path_farad=20e-12, profile=_all_on(),
+                              board_farad=100e-12, feed_ohm=200.0)
+    series = (2 * 6.0 + 1 / (1j * omega * 20e-12)) / 8
+    expected = _ladder_s21(frequency, series, 100e-12, 200.0)
+    got = s21(params, [frequency])[0]
+    print(f"S21 at 30 MHz with board parts: model {abs(got):.5f}, ladder {abs(expected):.5f}")
+    assert got == pytest.approx(expected, rel=1e-6)
+    # without the board parts the loss is smaller, by more than a factor of 2 in power here
+    plain = s21(FilterParameters(fs_hz=400e6, switch_ohm=6.0, path_farad=20e-12, profile=_all_on()), [frequency])[0]
+    assert abs(plain) ** 2 > 2 * abs(got) ** 2
+
+
+def test_plate_leakage_runs_from_plate_to_port():
+    frequency = 30e6
+    omega = 2 * np.pi * frequency
+    leak = 1e-3
+    params = FilterParameters(fs_hz=400e6, switch_ohm=6.0, path_farad=20e-12, profile=_all_off(),
+                              plate_leak_in_siemens=leak, plate_leak_out_siemens=leak)
+    # every path off: each is leak, capacitor, leak in series between the ports
+    series = (2 / leak + 1 / (1j * omega * 20e-12)) / 8
+    expected = _ladder_s21(frequency, series, 1.0, 1e18)
+    got = s21(params, [frequency])[0]
+    print(f"S21 through the idle plates' leakage: model {abs(got):.3e}, expected {abs(expected):.3e}")
+    assert got == pytest.approx(expected, rel=1e-4)
 
 
 def test_touchstone_round_trip(tmp_path):
@@ -255,3 +333,15 @@ def test_window_shift_leaves_s21_unchanged():
     plain = FilterParameters(fs_hz=FS, switch_ohm=6.0, port_in_farad=1e-12)
     frequencies = [340e6, 400e6, 433e6]
     assert np.allclose(harmonic.s21(shifted, frequencies), harmonic.s21(plain, frequencies), rtol=1e-9, atol=1e-12)
+
+
+def test_plots_refuse_a_scaled_model(tmp_path, monkeypatch):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+    import plots
+
+    scaled = FilterParameters(fs_hz=400e6, switch_ohm=6.0).at_fs(100e6)
+    monkeypatch.setattr(plots.model_bench, "read_blocks", lambda folder, fs, vdd: (scaled, {}))
+    monkeypatch.setattr(plots, "supply", lambda folder: 1.2)
+    (tmp_path / "tt_fs_100000000.0").mkdir()
+    with pytest.raises(ValueError, match="scaled from block runs"):
+        plots.built_models(tmp_path)

@@ -21,16 +21,17 @@ def switch_log(on, off):
     return "\n".join(lines)
 
 
-def admittance_log(port_in, port_out, plate_in, plate_out, bridge, path, switch_ohm, frequencies=(20e6, FS)):
+def admittance_log(port_in, port_out, plate_in, plate_out, bridge, path, switch_ohm, frequencies=(20e6, FS), feed_ohm=6e3):
     """Port currents of the capacitance deck for a core of known elements."""
     lines = []
+    feed = 1 / feed_ohm
     for f in frequencies:
         omega = 2 * math.pi * f
         through = blocks._path_current(switch_ohm, path, plate_in, plate_out, omega)
         table = {
-            (0, 1): (1j * omega * (port_in + bridge), -1j * omega * bridge),
-            (0, 2): (1j * omega * port_in, 1j * omega * port_out),
-            (1, 2): (1j * omega * (port_in + plate_in), 1j * omega * (port_out + plate_out)),
+            (0, 1): (feed + 1j * omega * (port_in + bridge), -1j * omega * bridge),
+            (0, 2): (feed + 1j * omega * port_in, feed + 1j * omega * port_out),
+            (1, 2): (feed + 1j * omega * (port_in + plate_in), feed + 1j * omega * (port_out + plate_out)),
         }
         table[(1, 1)] = (table[(0, 1)][0] + through, table[(0, 1)][1] - through)
         for (state, drive), (current_in, current_out) in table.items():
@@ -70,7 +71,8 @@ def test_switch_resistance_refuses_garbled_and_negative():
 
 def test_capacitances_known_core():
     known = {"port_in_farad": 1.0e-12, "port_out_farad": 1.1e-12, "plate_in_farad": 0.2e-12,
-             "plate_out_farad": 0.3e-12, "bridge_farad": 20e-15, "path_farad": 20e-12, "ac_switch_ohm": 6.0}
+             "plate_out_farad": 0.3e-12, "bridge_farad": 20e-15, "path_farad": 20e-12, "ac_switch_ohm": 6.0,
+             "feed_ohm": 6e3}
     text = admittance_log(known["port_in_farad"], known["port_out_farad"], known["plate_in_farad"],
                           known["plate_out_farad"], known["bridge_farad"], known["path_farad"], known["ac_switch_ohm"])
     figures = blocks.capacitances(text)
@@ -83,6 +85,14 @@ def test_capacitances_follow_a_doubled_path():
     figures = blocks.capacitances(text)
     assert figures["path_farad"] == pytest.approx(40e-12, rel=1e-3)
     assert figures["ac_switch_ohm"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_capacitances_read_the_feed():
+    text = admittance_log(1e-12, 1e-12, 0.2e-12, 0.2e-12, 0, 20e-12, 6.0, feed_ohm=3e3)
+    assert blocks.capacitances(text)["feed_ohm"] == pytest.approx(3e3, rel=1e-6)
+    text = admittance_log(1e-12, 1e-12, 0.2e-12, 0.2e-12, 0, 20e-12, 6.0, feed_ohm=-3e3)
+    with pytest.raises(ValueError, match="feed_ohm"):
+        blocks.capacitances(text)
 
 
 def test_capacitances_need_both_states_and_drives():

@@ -114,19 +114,18 @@ foreach switch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vport$port dc = 0
 end
 
-* Plate leakage with every phase low: force plate A0 (then B0) over the range that charge
-* injection takes an idle plate to, with its port held at the port level
+* Plate leakage with every phase low: hold all 16 plates on FORCE_P over the range that charge
+* injection takes an idle plate to, with one port on FORCE_N at the port level. Holding every
+* plate keeps the off force gates out of the reading, so FORCE_N carries the current of that
+* port's eight off switches alone.
 alter vphase0 dc = 0
+foreach select 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vsel$select dc = $&supply
+end
 foreach side 0 1
-  if $side = 0
-    alter vsel0 dc = $&supply
-    alter vport0 dc = $&supply
-  else
-    alter vsel8 dc = $&supply
-    alter vport1 dc = $&supply
-  end
+  alter vport$side dc = $&supply
   dc vforce -0.25 $&level 5m
-  let leak = -i(vforce)
+  let leak = i(vforcen) / 8
   let volts = v(force_p)
   let point = 0
   while point < length(leak)
@@ -135,10 +134,7 @@ foreach side 0 1
     echo "leak_record side=$side volts=$&here current=$&through"
     let point = point + 1
   end
-  alter vsel0 dc = 0
-  alter vsel8 dc = 0
-  alter vport0 dc = 0
-  alter vport1 dc = 0
+  alter vport$side dc = 0
 end
 .endc
 
