@@ -21,7 +21,11 @@ def read_wrdata(path, columns=(), uniform=True):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines()]
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise ValueError(f"{path}: not a text file (it does not decode)") from None
+    lines = [line.split() for line in text.splitlines()]
     lines = [fields for fields in lines if fields]
     if not lines:
         raise ValueError(f"{path}: file is empty")
@@ -183,13 +187,28 @@ def window(frequencies, start, stop_limit, resolution=1.0):
 
 
 def s21(v_out, v_source):
-    """S21 from the output phasor and the source EMF, 50 Ohm at both ports."""
-    return 2.0 * v_out / _nonzero(v_source, "source phasor")
+    """S21 from the output phasor and the source EMF, 50 Ohm at both ports.
+
+    A passive filter cannot give |S21| above 1, so such a reading (swapped nodes, a wrong
+    source) raises ValueError.
+    """
+    value = 2.0 * v_out / _nonzero(v_source, "source phasor")
+    return _passive(value, "S21")
 
 
 def s11(v_port, v_source):
-    """S11 from the input port phasor and the source EMF behind 50 Ohm."""
-    return 2.0 * v_port / _nonzero(v_source, "source phasor") - 1.0
+    """S11 from the input port phasor and the source EMF behind 50 Ohm, at most 1 in magnitude."""
+    value = 2.0 * v_port / _nonzero(v_source, "source phasor") - 1.0
+    return _passive(value, "S11")
+
+
+def _passive(value, what):
+    magnitude = np.abs(np.asarray(value))
+    # Allow 0.01 dB for interpolation, which a lossless synthetic run reaches
+    if np.any(magnitude > 1.0 + 1e-3):
+        raise ValueError(f"|{what}| = {float(np.max(magnitude)):.4g} is above 1, which a passive filter cannot give "
+                         "(swapped nodes or a wrong source)")
+    return value
 
 
 def db(value):

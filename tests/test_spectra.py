@@ -210,3 +210,20 @@ def test_regrid_bad_step_fails():
         spectra.regrid({"time": time, "v(out)": time}, 0)
     with pytest.raises(ValueError):
         spectra.regrid({"time": time, "v(out)": time}, 1e-9)
+
+
+def test_gain_from_a_passive_filter_fails():
+    source = 0.2 * np.exp(0.3j)
+    # swapped source and output nodes read as a gain
+    with pytest.raises(ValueError, match=r"\|S21\| = 1.3 is above 1"):
+        spectra.s21(0.65 * source, source)
+    with pytest.raises(ValueError, match=r"\|S11\|"):
+        spectra.s11(1.2 * source, source)
+    assert abs(spectra.s21(0.49 * source, source)) == pytest.approx(0.98)
+
+
+def test_binary_file_fails_with_its_name(tmp_path):
+    path = tmp_path / "notch.txt"
+    path.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(ValueError, match="notch.txt: not a text file"):
+        spectra.read_wrdata(path)

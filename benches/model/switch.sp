@@ -114,15 +114,18 @@ foreach switch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vport$port dc = 0
 end
 
-* Plate leakage with every phase low: hold all 16 plates on FORCE_P over the range that charge
-* injection takes an idle plate to, with one port on FORCE_N at the port level. Holding every
-* plate keeps the off force gates out of the reading, so FORCE_N carries the current of that
-* port's eight off switches alone.
+* Plate leakage with every phase low: hold the eight plates of one side on FORCE_P over the
+* range that charge injection takes an idle plate to, with that side's port on FORCE_N at the
+* port level. Holding the side's plates together keeps the off force gates out of the reading,
+* so FORCE_N carries the current of the eight off switches alone. The two sides are read apart,
+* because selecting all 16 plates joins both ports through the sense gates.
 alter vphase0 dc = 0
-foreach select 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vsel$select dc = $&supply
-end
 foreach side 0 1
+  foreach path 0 1 2 3 4 5 6 7
+    let select = $path + 8 * $side
+    set select = "$&select"
+    alter vsel$select dc = $&supply
+  end
   alter vport$side dc = $&supply
   dc vforce -0.25 $&level 5m
   let leak = i(vforcen) / 8
@@ -133,6 +136,9 @@ foreach side 0 1
     let through = leak[point]
     echo "leak_record side=$side volts=$&here current=$&through"
     let point = point + 1
+  end
+  foreach select 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter vsel$select dc = 0
   end
   alter vport$side dc = 0
 end
