@@ -107,6 +107,40 @@ def result_table(values, specs, style):
     return lines
 
 
+# Figures that the datasheet tabulates by corner and fs: (row, heading)
+GRIDS = [
+    ("power_every_corner", "Supply power (mW)"),
+    ("supply_bounce", "Supply bounce at the drivers, peak to peak (mV)"),
+    ("clock_lines_rfin_below_1ghz", "Worst clock line at RFIN below 1 GHz (dBm)"),
+    ("clock_lines_rfin_above_1ghz", "Worst clock line at RFIN from 1 GHz to 16 fs (dBm)"),
+    ("clock_lines_rfout_below_1ghz", "Worst clock line at RFOUT below 1 GHz (dBm)"),
+    ("clock_lines_rfout_above_1ghz", "Worst clock line at RFOUT from 1 GHz to 16 fs (dBm)"),
+]
+
+
+def grid_table(values, row, heading):
+    """One row's values as reStructuredText, corners down and fs across."""
+    cells = {}
+    for name, where, value, _, _ in values:
+        if name != row:
+            continue
+        words = where.split()
+        fs = [float(word[3:]) for word in words if word.startswith("fs=")]
+        if len(fs) != 1:
+            raise ValueError(f"row {row}: '{where}' names no single fs")
+        cells[(words[0], fs[0])] = value
+    if not cells:
+        raise ValueError(f"row {row} has no values in the run")
+    corners = list(dict.fromkeys(corner for corner, _ in cells))
+    rates = sorted({fs for _, fs in cells})
+    lines = [heading, "", ".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+    lines += [f"     - {fs / 1e6:g} MHz" for fs in rates]
+    for corner in corners:
+        lines.append(f"   * - {corner}")
+        lines += [f"     - {cells[(corner, fs)]:.2f}" if (corner, fs) in cells else "     - not run" for fs in rates]
+    return lines + [""]
+
+
 def cpu_table(run, style="md"):
     """Analysis CPU minutes of every simulation of the run, grouped by bench, from the ngspice logs."""
     run = Path(run)
@@ -162,6 +196,11 @@ def main():
     text = replace_between(text, ".. results begin", ".. results end",
                            ["", f"From {options.name} (``spec/values.csv``), written by ``doc/results.py``.", ""]
                            + result_table(values, specs, "rst") + [""], sheet)
+    grids = ["", f"From {options.name}, written by ``doc/results.py``. Each figure is the nominal run's, "
+             "from the extracted core with the counter and drivers from schematics.", ""]
+    for row, heading in GRIDS:
+        grids += grid_table(values, row, heading)
+    text = replace_between(text, ".. grids begin", ".. grids end", grids, sheet)
     sheet.write_text(text)
     print(f"results: wrote the tables of README.md and doc/datasheet.rst ({total:.1f} CPU minutes of analysis)", file=sys.stderr)
 

@@ -45,3 +45,19 @@ def test_cpu_table_needs_logs(tmp_path):
     (folder / "run.log").write_text("Total analysis time (seconds) = 120.0\n")
     lines, total = results.cpu_table(tmp_path)
     assert total == pytest.approx(2.0) and "| notch | 1 | 2.00 to 2.00 | 2.0 |" in lines
+
+
+def test_grid_table_puts_each_value_in_its_cell():
+    values = [("power_every_corner", "tt fs=400000000.0", 7.5, "mW", "schematic"),
+              ("power_every_corner", "fast_hot fs=100000000.0", 3.25, "mW", "schematic"),
+              ("power_every_corner", "tt fs=100000000.0", 2.5, "mW", "schematic")]
+    lines = results.grid_table(values, "power_every_corner", "Power")
+    text = "\n".join(lines)
+    print(text)
+    assert lines.index("   * - tt") < lines.index("   * - fast_hot")
+    tt = lines.index("   * - tt")
+    assert lines[tt + 1:tt + 3] == ["     - 2.50", "     - 7.50"]
+    fast = lines.index("   * - fast_hot")
+    assert lines[fast + 1:fast + 3] == ["     - 3.25", "     - not run"]
+    with pytest.raises(ValueError, match="no values"):
+        results.grid_table(values, "supply_bounce", "Bounce")
