@@ -155,5 +155,12 @@ RUN ?= build/signoff/stopnotch
 plots: venv
 	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) doc/plots.py $(RUN) $(MODEL_RECORD_RUNS)/spec/model_blocks
 
+# Result tables of the README and the datasheet from a signoff run of stopnotch
+NAME ?= the signoff run in $(RUN)
+
+.PHONY: results
+results: venv
+	$(PYTHON) doc/results.py $(RUN) "$(NAME)"
+
 clean:
 	rm -rf build

@@ -66,24 +66,44 @@ The CPU time of each bench, from the analysis time that ngspice printed in each 
 
 ## Using it
 
-You need ngspice, Icarus Verilog, Magic and Netgen (which `signoff` drives), KLayout's Python module in `$PYTHON_EXE`, Python 3 with the packages in `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, which is a required tool. Only the last line `SIGNOFF PASS` of `signoff run` means the design is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list, and it is not a sign-off.
+Two commands do everything on a fresh clone:
+
+| Command | What it does | Time |
+|---|---|---|
+| `make typical` | builds the Python environment, the controller's RTL image, the core's layout and its merged extraction, then runs the whole filter at the typical corner at fs = 400 MHz and prints its rows (`records/typical.toml`) | about 10 minutes, one core |
+| `make test` | runs the measurement tests (pytest), builds what the sign-off needs (the controller through the stock OpenROAD flow included), then runs `signoff run` on every configuration in `signoff/` | about 35 minutes on 8 cores (see the CPU table) |
+
+Both commands need these tools and variables:
+
+| Tool or variable | Used for |
+|---|---|
+| `PDK_ROOT` | the folder that holds the IHP SG13G2 kit (`$PDK_ROOT/ihp-sg13g2`) |
+| ngspice (with XSPICE `d_cosim`) | every bench |
+| Icarus Verilog (`iverilog`, `vvp`) | the controller's RTL in the benches and its cocotb bench |
+| Magic and Netgen | the core's extraction, DRC and LVS, which `signoff` drives |
+| `PYTHON_EXE` | a Python with KLayout's module (`klayout.db`) for the layout script; without it the module is installed from PyPI into the environment |
+| Python 3 with `venv` | the environment in `build/venv`, from `requirements.txt` |
+| OpenROAD and Yosys, `FLOW_HOME` | the controller's flow (`make test` only); `FLOW_HOME` names the OpenROAD flow scripts with the `ihp-sg13g2` platform |
+| `signoff` | the sign-off command, a required tool |
+
+Only the last line `SIGNOFF PASS` of `signoff run` means that the design is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, and it is not a sign-off. `.ci/run` installs the Debian packages it misses and runs `make test`, then prints the pending list.
+
+The other targets are records, which CI does not run:
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs the whole filter at the typical corner at fs = 400 MHz and prints its figures |
-| `make layout` | draws the notch core into `build/layout/notch_core.gds` and prints the wire resistance of each path and phase line |
-| `make extracted` | extracts the core with Magic (through `signoff extract`) and merges each transistor's fingers into one device, `build/layout/notch_core_extracted.spice` |
-| `make picture` | writes `doc/notch_core_layout.png` from the drawn core |
-| `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
-| `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges (`records/crossings.toml`) |
+| `make layout` | draws the notch core into `build/layout/notch_core.gds` and prints the resistance table |
+| `make extracted` | extracts the core with Magic (through `signoff extract`) and merges each transistor's fingers, `build/layout/notch_core_extracted.spice` |
+| `make picture` | writes `doc/notch_core_layout.png` |
+| `make flow` | takes the controller through the stock OpenROAD flow and writes its routed netlist for ngspice |
+| `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges (`records/crossings.toml`) |
 | `make blocker` | sweeps a blocker at fs = 433 MHz against a -40 dBm wanted tone at 403 MHz at slow_cold and fast_hot |
-| `make startup-mismatch` | runs the startup bench with 16 mismatch samples at slow_hot and fast_hot |
-| `make flow` | takes the controller through the kit's stock OpenROAD flow and writes its routed netlist for ngspice |
-| `make model-records` | builds the model from block runs at tt for fs = 100, 200, 400 and 450 MHz and writes wide S21, harmonic notches, folding and the fs ranges to avoid |
-| `make fourwire-routed` | runs the four-wire bench once per corner with the routed controller |
-| `make plots RUN=...` | writes the datasheet plots from the run folder of a `signoff run` of stopnotch |
-
-`.ci/run` installs what it needs and runs `make test`, then prints the pending list. The last three targets are records that CI does not run.
+| `make startup-mismatch` | the startup bench with 16 mismatch samples at slow_hot and fast_hot |
+| `make model-records` | builds the model from block runs at tt at each fs of its list and writes wide S21, harmonic notches, folding, the fs ranges to avoid and a Touchstone file per fs |
+| `make model-agreement` | the model against the transistors at 100 and 450 MHz at every corner |
+| `make fourwire-routed` | the four-wire bench once per corner with the routed controller |
+| `make plots RUN=...` | the datasheet plots from the run folder of a `signoff run` of stopnotch and the model records |
+| `make results RUN=... NAME=...` | the result and CPU tables of this README and the datasheet from the run folder of a `signoff run` of stopnotch |
 
 ## Blocks
 
