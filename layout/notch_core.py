@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 # Notch core layout
 
+import argparse
+import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -63,9 +66,37 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
-# Via size, space and the metal enclosure kept around an array
-VIA_RULE = {"Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06), "Via3": (0.19, 0.29, 0.06),
-            "Via4": (0.19, 0.29, 0.06), "TopVia1": (0.42, 0.42, 0.45), "TopVia2": (0.9, 1.06, 0.55)}
+
+# Read the kit's layout rules by name
+# The PCells' technology file lacks the wide-line space of TopMetal2, which the DRC deck's own
+# rule file adds.
+def kit_rules():
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+    rules = {}
+    for path, key in ((tech / "python/sg13g2_pycell_lib/sg13g2_tech.json", "techParams"),
+                      (tech / "tech/drc/rule_decks/sg13g2_tech_default.json", "drc_rules")):
+        if not path.is_file():
+            sys.exit(f"notch_core: {path}: no such file")
+        try:
+            found = json.loads(path.read_text())[key]
+        except (ValueError, KeyError):
+            sys.exit(f"notch_core: {path}: no {key} in the kit's rule file")
+        rules.update({name: value for name, value in found.items() if name not in rules})
+    return rules
+
+
+RULES = kit_rules()
+
+# Via size, array space and the metal enclosure kept around an array
+# Centred arrays are snapped to the 5 nm grid, so each enclosure keeps 50 nm more than the rule.
+MARGIN = 0.05
+VIA_RULE = {via: (RULES[f"{name}_a"], RULES[f"{name}_b1"], RULES[f"{name}_c1"] + MARGIN)
+            for via, name in (("Via1", "V1"), ("Via2", "Vn"), ("Via3", "Vn"), ("Via4", "Vn"))}
+VIA_RULE.update({via: (RULES[f"{name}_a"], RULES[f"{name}_b"], max(RULES[f"{name}_c"], RULES[f"{name}_d"]) + MARGIN)
+                 for via, name in (("TopVia1", "TV1"), ("TopVia2", "TV2"))})
+TM1_SPACE = RULES["TM1_b"]
+TM2_WIDTH, TM2_SPACE = RULES["TM2_a"], RULES["TM2_b"]
+TM2_WIDE = RULES["TM2_bR_w"]
 
 # Band tracks, in the upper half; the lower half holds the mirror image
 TRACK_M3 = {"VSS": 0.8, "VDD": 2.4, "FORCE_P": 4.0, "SENSE_P": 5.6, "SENSE_N": 7.2, "FORCE_N": 8.8}
@@ -76,7 +107,7 @@ TRACK_M4_FIRST, TRACK_M4_PITCH, TRACK_M4_WIDTH = 10.5, 0.9, 0.4
 # Every pad but the farthest lands on fewer TopVia2, so all paths see the farthest pad's bus
 # resistance. The bus is then as narrow as the 0.5 Ohm path budget allows, 29 um against the
 # 47 um that equal bus lengths would need.
-BUS_LOW, BUS_HIGH = 23.0, 52.0
+BUS_LOW, BUS_HIGH = 26.5, 47.5
 
 # Tile rails, devices and switch heights in the upper half
 RAILS = {"PF": 19.5, "PS": 20.4, "NS": 21.3, "SEL": 22.2, "SELB": 23.1}
@@ -93,10 +124,39 @@ A_STRAP_END = 16.0
 B_METAL5 = SWITCH_Y
 B_STRAP_START = UNIT_SIZE - A_STRAP_END
 
+# Join band between S2 and the lower units, TopMetal2 tracks from each path's column to its mirror
+# Every path joins its upper pair in its own column to its lower pair in the mirror column, so
+# the joins run from one column (paths 3 and 4) to seven (paths 0 and 7). Each plate's track is
+# as wide as brings its path to the same join resistance. The shorter tracks run on past their
+# taps over columns 1 to 6, so that every plate carries about the same track length without
+# coupling to the outer paths' lanes.
+JOIN_OHMS = 0.30
+BAND_TOP = -(BUS_HIGH + TM2_SPACE)
+LOWER_MARGIN = 6.0
+TRACK_ORDER = [0, 7, 1, 6, 2, 5, 3, 4]
+# Four lanes share each column in the band: A and B from above, the lower pair's two plates from below
+LANE = math.floor((UNIT_SIZE - 1.1 - 3 * TM1_SPACE) / 4 / RULES["grid"]) * RULES["grid"]
+UPPER_A = (0.55, 0.55 + LANE)
+LOWER_TOP = (UPPER_A[1] + TM1_SPACE, UPPER_A[1] + TM1_SPACE + LANE)
+LOWER_BOTTOM = (LOWER_TOP[1] + TM1_SPACE, LOWER_TOP[1] + TM1_SPACE + LANE)
+UPPER_B = (UNIT_SIZE - 0.55 - LANE, UNIT_SIZE - 0.55)
+
+# Via pads of the taps, as wide as the neighbouring lanes allow
+PADS = {"upper_a": (UPPER_B[1] - PITCH_X + TM1_SPACE, LOWER_TOP[0] - TM1_SPACE),
+        "lower_top": (UPPER_A[1] + TM1_SPACE, LOWER_BOTTOM[0] - TM1_SPACE),
+        "lower_bottom": (LOWER_TOP[1] + TM1_SPACE, UPPER_B[0] - TM1_SPACE),
+        "upper_b": (LOWER_BOTTOM[1] + TM1_SPACE, UPPER_A[0] + PITCH_X - TM1_SPACE)}
+ARRAY_RIGHT = (PATHS - 1) * PITCH_X + UPPER_B[1]
+
 # Left and right ends
 LEFT = -40.0
 BIAS_X = PATHS * PITCH_X - 2.0
 TRACK_RIGHT = BIAS_X + 14.0
+
+
+# Snap a via array's corner to the drawing grid
+def on_grid(value):
+    return round(value / RULES["grid"]) * RULES["grid"]
 
 
 def um(value):
@@ -149,8 +209,8 @@ class Core:
         rows = int((y1 - y0 - size) / pitch + 1e-9) + 1
         if columns < 1 or rows < 1 or x1 - x0 < size or y1 - y0 < size:
             sys.exit(f"notch_core: no room for {via} in {x0:.3f},{y0:.3f},{x1:.3f},{y1:.3f}")
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        left = on_grid((x0 + x1 - (columns - 1) * pitch - size) / 2)
+        bottom = on_grid((y0 + y1 - (rows - 1) * pitch - size) / 2)
         for column in range(columns):
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
@@ -337,8 +397,8 @@ def via_grid(area, count):
     most_rows = int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1
     shapes = [(columns, rows) for columns in range(1, most_columns + 1) for rows in range(1, most_rows + 1)]
     columns, rows = min(shapes, key=lambda shape: (abs(shape[0] * shape[1] - count), -shape[0]))
-    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    left = on_grid((x0 + x1 - (columns - 1) * pitch - size) / 2)
+    bottom = on_grid((y0 + y1 - (rows - 1) * pitch - size) / 2)
     return [(left + column * pitch, bottom + row * pitch) for column in range(columns) for row in range(rows)]
 
 
@@ -353,7 +413,7 @@ def draw_half(core, switch, select, pad_vias):
     plate = (origin_x - finger - EXTENSION - BAR, origin_x - finger - EXTENSION)
     port = (origin_x + EXTENSION, origin_x + EXTENSION + BAR)
     pad = port_pad(port, width)
-    if plate[1] + 0.9 > A_STRAP_END or pad[0] - 1.64 < A_STRAP_END or pad[2] + 1.64 > B_STRAP_START:
+    if plate[1] + 0.9 > A_STRAP_END or pad[0] - TM1_SPACE < A_STRAP_END or pad[2] + TM1_SPACE > B_STRAP_START:
         sys.exit("notch_core: the switch and its port pad no longer fit between the plate straps")
     if SWITCH_Y + width > SPINE / 2 - 1.8:
         sys.exit("notch_core: the switch runs into the capacitor units")
@@ -497,8 +557,77 @@ def draw_port_tile(core, select):
     draw_rails(core, spans)
 
 
+# Lower pair of each path, in the mirror column
+def lower_column(path):
+    return PATHS - 1 - path
+
+
+# Join resistance of a path's two tracks with their four taps, each carrying half the path current
+def join_ohms(spans, pads, count, width):
+    tracks = SHEET["TopMetal2"] * sum(spans.values()) / (count * width)
+    taps = sum(VIA_OHMS["TopVia2"] / (count * _count((pad[0], 0, pad[1], width), "TopVia2"))
+               for plate in pads for pad in pads[plate])
+    return (tracks + taps) / 4
+
+
+# Narrowest track that brings a path's joins to the target
+# One wide strand has half the edges of two narrow ones, and the edges carry most of the track's
+# capacitance, so a wide track and its 5 um space cost less than split strands.
+def strands_for(spans, pads):
+    widths = [TM2_WIDTH + 0.2 + step / 10 for step in range(int((RULES["Slt_c"] - TM2_WIDTH - 1.0) * 10))]
+    fitting = [width for width in widths if join_ohms(spans, pads, 1, width) <= JOIN_OHMS]
+    if not fitting:
+        sys.exit("notch_core: no join track narrower than the slit width meets the join resistance target")
+    return 1, fitting[0]
+
+
+# Strands of each plate's track in the join band, their width, span and the x of both taps
+def join_band():
+    centre = lambda lane: (lane[0] + lane[1]) / 2  # noqa: E731
+    # Keep the lanes from below and the via pads clear of the wide straps, and the track clear of the wide RFOUT bus
+    tracks, y, previous = {}, min(BAND_TOP - TM1_SPACE, -BUS_HIGH - RULES["TM2_bR"]), 0.0
+    for path in TRACK_ORDER:
+        upper, lower = path * PITCH_X, lower_column(path) * PITCH_X
+        # The lower pair stands the other way round, so its Metal5 plate is A and its MIM top plate B
+        taps = {"A": (upper + centre(UPPER_A), lower + centre(LOWER_BOTTOM)),
+                "B": (upper + centre(UPPER_B), lower + centre(LOWER_TOP))}
+        pads = {"A": [(upper + PADS["upper_a"][0], upper + PADS["upper_a"][1]),
+                      (lower + PADS["lower_bottom"][0], lower + PADS["lower_bottom"][1])],
+                "B": [(upper + PADS["upper_b"][0], min(ARRAY_RIGHT, upper + PADS["upper_b"][1])),
+                      (lower + PADS["lower_top"][0], lower + PADS["lower_top"][1])]}
+        spans = {plate: abs(ends[1] - ends[0]) for plate, ends in taps.items()}
+        count, width = strands_for(spans, pads)
+        for plate in ("A", "B"):
+            strands = []
+            for _ in range(count):
+                if tracks and (width >= TM2_WIDE or previous >= TM2_WIDE):
+                    y -= RULES["TM2_bR"] - TM2_SPACE
+                strands.append((y - width, y))
+                y -= width + TM2_SPACE
+                previous = width
+            tracks[(plate, path)] = {"strands": strands, "top": strands[0][1], "bottom": strands[-1][0],
+                                     "width": width * count, "span": spans[plate], "pads": pads[plate],
+                                     "x": (min(PITCH_X + PADS["upper_a"][0], *(pad[0] for pad in pads[plate])),
+                                           max((PATHS - 2) * PITCH_X + PADS["upper_b"][1],
+                                               *(pad[1] for pad in pads[plate])))}
+    bottom = y + TM2_SPACE
+    lower_edge = bottom - LOWER_MARGIN
+    return {"tracks": tracks, "bottom": bottom, "lower_edge": lower_edge, "shift": lower_edge + SPINE / 2}
+
+
+# TopMetal1 lane from low to high in a column, with a via pad under its track's strands
+def lane(core, x_range, low, high, pad, track):
+    core.box("TopMetal1", x_range[0], low, x_range[1], high)
+    core.box("TopMetal1", pad[0], track["bottom"], pad[1], track["top"])
+    return sum(core.vias("TopVia2", pad[0], bottom, pad[1], top) for bottom, top in track["strands"])
+
+
 def main():
-    output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/notch_core.gds")
+    parser = argparse.ArgumentParser(description="Draw the notch core and print its wire estimates.")
+    parser.add_argument("output", nargs="?", default="build/layout/notch_core.gds")
+    parser.add_argument("--extracted", type=Path, help="merged extracted view whose plate capacitance to print")
+    arguments = parser.parse_args()
+    output = Path(arguments.output)
     core = Core()
     db = core.db
     switch = switch_cell(core)
@@ -508,11 +637,16 @@ def main():
     middle = ((PATHS // 2 - 1) * PITCH_X + UNIT_SIZE + (PATHS // 2) * PITCH_X) / 2
     pads = pad_vias(finger, width, middle)
 
-    # Place the capacitor units, two above and two below the spine in each column
+    band = join_band()
+    tracks, lower_edge = band["tracks"], band["lower_edge"]
+
+    # Place the capacitor units, two above the spine and two below the join band in each column
+    # Path k has its upper pair in column k and its lower pair in column 7 - k, so the four
+    # units of every path are centred on the array's centre.
     for column in range(PATHS):
         x = column * PITCH_X
         for sign in (1, -1):
-            core.frame(db.DCplxTrans(1, 0, sign < 0, x, 0))
+            core.frame(db.DCplxTrans(1, 0, sign < 0, x, 0 if sign > 0 else band["shift"]))
             for row in range(2):
                 core.pcell("cmim", 0, SPINE / 2 + row * (UNIT_SIZE + ROW_GAP), w=um(UNIT_SIZE), l=um(UNIT_SIZE))
             core.box("Metal5", -0.6, SPINE / 2 - 0.6, UNIT_SIZE + 0.6, unit_top + 0.6)
@@ -520,13 +654,27 @@ def main():
                      SPINE / 2 + UNIT_SIZE + ROW_GAP + 0.6)
         core.frame(db.DCplxTrans(1, 0, False, x, 0))
 
-        # Cross the spine with the plate straps, A on TopMetal1, B on TopMetal1 with Metal5 at both ends
+        # Run the A strap from the upper pair past S1 and across the spine to its track
+        core.box("TopMetal1", 0.55, BAND_TOP, A_STRAP_END, SPINE / 2 + 1.0)
+        lane(core, UPPER_A, tracks[("A", column)]["bottom"], BAND_TOP, PADS["upper_a"], tracks[("A", column)])
+
+        # Run the B strap from the upper pair's Metal5 across the spine past S2 to its track
         # Metal5 is left out over the band tracks, where it added about 25 fF to each B plate.
-        core.box("TopMetal1", 0.55, -SPINE / 2 - 1.0, A_STRAP_END, SPINE / 2 + 1.0)
-        core.box("Metal5", B_STRAP_START, -SPINE / 2, UNIT_SIZE + 0.6, -B_METAL5)
         core.box("Metal5", B_STRAP_START, B_METAL5, UNIT_SIZE + 0.6, SPINE / 2)
-        core.box("TopMetal1", B_STRAP_START, -SPINE / 2 + 1.45, UNIT_SIZE - 0.55, SPINE / 2 - 1.45)
         core.vias("TopVia1", B_STRAP_START, B_METAL5, UNIT_SIZE - 0.55, SPINE / 2 - 1.45)
+        core.box("TopMetal1", B_STRAP_START, BAND_TOP, UNIT_SIZE - 0.55, SPINE / 2 - 1.45)
+        pad = (PADS["upper_b"][0], min(PADS["upper_b"][1], ARRAY_RIGHT - x))
+        lane(core, UPPER_B, tracks[("B", column)]["bottom"], BAND_TOP, pad, tracks[("B", column)])
+
+        # Tap the lower pair of the mirror path, its MIM top plate to B and its Metal5 to A
+        mirror = lower_column(column)
+        lane(core, LOWER_TOP, lower_edge - 1.0, tracks[("B", mirror)]["top"], PADS["lower_top"],
+             tracks[("B", mirror)])
+        landing = (lower_edge + 1.45, lower_edge + LOWER_MARGIN - 0.5)
+        core.box("Metal5", LOWER_BOTTOM[0], lower_edge, LOWER_BOTTOM[1], landing[1])
+        core.vias("TopVia1", LOWER_BOTTOM[0], landing[0], LOWER_BOTTOM[1], landing[1])
+        lane(core, LOWER_BOTTOM, landing[0], tracks[("A", mirror)]["top"], PADS["lower_bottom"],
+             tracks[("A", mirror)])
 
         # Draw S1 in the upper half and S2 as its point image in the lower half
         core.frame(db.DCplxTrans(1, 0, False, x, 0))
@@ -546,6 +694,12 @@ def main():
             low, high = sorted((sign * run_y[0], sign * run_y[1]))
             core.stack(gap[1], low, end, high, "Metal3", "Metal4")
         core.label("TopMetal1", f"PHASE{column}", (gap[0] + gap[1]) / 2, core_top - 1.0)
+
+    # Draw the join tracks from tap to tap
+    core.frame(db.DCplxTrans())
+    for track in tracks.values():
+        for bottom, top in track["strands"]:
+            core.box("TopMetal2", track["x"][0], bottom, track["x"][1], top)
 
     # Draw the port force gates at the left end, RFOUT's as the mirror image
     core.frame(db.DCplxTrans())
@@ -588,7 +742,9 @@ def main():
     bbox = core.top.dbbox()
     print(f"notch_core: wrote {output}, {bbox.width():.1f} x {bbox.height():.1f} um = "
           f"{bbox.width() * bbox.height() / 1e6:.4f} mm2")
-    report(core, switch, middle, plate, port, gate, core_top, pads)
+    report(switch, middle, port, gate, core_top, pads, band)
+    if arguments.extracted:
+        plate_table(arguments.extracted)
 
 
 # Bias: rppd divider and feeds at the right end, MIM decoupling above and below
@@ -662,13 +818,14 @@ def pad_vias(finger, width, middle):
     target = max(bus(x) for pair in places for x in pair) + VIA_OHMS["TopVia2"] / full
     counts = []
     for pair in places:
-        wanted = [min(full, max(1, round(VIA_OHMS["TopVia2"] / (target - bus(x))))) for x in pair]
+        wanted = [min(full, max(1, math.ceil(VIA_OHMS["TopVia2"] / (target - bus(x))))) for x in pair]
         counts.append(tuple(len(via_grid(port_pad(port, width), count)) for count in wanted))
     return counts
 
 
-def report(core, switch, middle, plate, port, gate, core_top, pads):
+def report(switch, middle, port, gate, core_top, pads, band):
     _, width, finger, strips, bar_vias, gate_vias = switch
+    tracks, lower_edge = band["tracks"], band["lower_edge"]
     print("notch_core: sheet and via resistances from the kit's sg13g2_typ.itf (typical)")
 
     # Weigh each piece of a path by the share of the path current in it
@@ -680,20 +837,22 @@ def report(core, switch, middle, plate, port, gate, core_top, pads):
     strip_plate = (strips_in + strips_out) / (SWITCH_FINGERS // 2 + 1)
     bus_width = BUS_HIGH - BUS_LOW
     plate_center = SWITCH_Y + width / 2
-    strap_width = A_STRAP_END - 0.55
-    near = SHEET["TopMetal1"] * (SPINE / 2 + 0.55 - plate_center) / strap_width
-    far = SHEET["TopMetal1"] * (SPINE / 2 + 0.55 + plate_center) / strap_width
+    wide = A_STRAP_END - 0.55
     b_sheet = 1 / (1 / SHEET["TopMetal1"] + 1 / SHEET["Metal5"])
-    near_b = b_sheet * (SPINE / 2 + 0.55 - plate_center) / strap_width
-    far_b = (b_sheet * (plate_center - B_METAL5 + SPINE / 2 + 0.55 - B_METAL5)
-             + SHEET["TopMetal1"] * 2 * B_METAL5) / strap_width
-    plate_a = (near + far) / 4
-    plate_b = (near_b + far_b) / 4
-    bridge = SHEET["TopMetal1"] * (ROW_GAP + 1.1) / (UNIT_SIZE - 1.1) / 16 * 2
-    bridge_b = SHEET["Metal5"] * 1.0 / 16 * 2
+    bridges = 2 * (SHEET["TopMetal1"] * (ROW_GAP + 1.1) / (UNIT_SIZE - 1.1) + SHEET["Metal5"] * 1.0) / 16
+    upper_b_vias = _count((B_STRAP_START, B_METAL5, UNIT_SIZE - 0.55, SPINE / 2 - 1.45), "TopVia1")
+    landing = (lower_edge + 1.45, lower_edge + LOWER_MARGIN - 0.5)
+    landing_vias = _count((LOWER_BOTTOM[0], landing[0], LOWER_BOTTOM[1], landing[1]), "TopVia1")
+    print(f"notch_core: join band {BAND_TOP - band['bottom']:.1f} um high, lower units from {lower_edge:.1f} um")
+
+    # Each pair carries half the path current: the upper pair through the straps of its own
+    # column, the lower pair through both joins as well
+    local = (SHEET["TopMetal1"] * (SPINE / 2 + 0.55 - plate_center) / wide
+             + (b_sheet * (SPINE / 2 - B_METAL5) + SHEET["TopMetal1"] * (B_METAL5 + plate_center)) / wide
+             + VIA_OHMS["TopVia1"] / upper_b_vias)
 
     print("notch_core: resistance per path (Ohm), port to port through both switches, typical sheet values")
-    print("  path  RFIN bus  TopVia2  RFOUT bus  TopVia2  stacks  plates  wires  finger metal  with fingers")
+    print("  path  RFIN bus  TopVia2  RFOUT bus  TopVia2  stacks  straps  joins  wires  finger metal  with fingers")
     wires_all, totals = [], []
     for column in range(PATHS):
         x = column * PITCH_X
@@ -704,19 +863,42 @@ def report(core, switch, middle, plate, port, gate, core_top, pads):
         pad_in, pad_out = (VIA_OHMS["TopVia2"] / count for count in pads[column])
         stacks = 2 * (stack_port + stack_plate)
         fingers = 2 * (strip_port + strip_plate)
-        plates = plate_a + plate_b + bridge + bridge_b
-        wires = bus_in + pad_in + bus_out + pad_out + stacks + plates
+
+        # Add up the lower pair's branch, strap, tracks and taps
+        track_a, track_b = tracks[("A", column)], tracks[("B", column)]
+        y_a = (track_a["top"] + track_a["bottom"]) / 2
+        y_b = (track_b["top"] + track_b["bottom"]) / 2
+        tap_vias = [sum(_count((pad[0], bottom, pad[1], top), "TopVia2") for bottom, top in track["strands"])
+                    for track in (track_a, track_b) for pad in track["pads"]]
+        tracks_only = (SHEET["TopMetal2"] * (track_a["span"] / track_a["width"] + track_b["span"] / track_b["width"])
+                       + sum(VIA_OHMS["TopVia2"] / count for count in tap_vias))
+        lanes = {name: lane[1] - lane[0] for name, lane in
+                 (("upper_a", UPPER_A), ("upper_b", UPPER_B), ("lower_top", LOWER_TOP), ("lower_bottom", LOWER_BOTTOM))}
+        straps_a = (SHEET["TopMetal1"] * ((plate_center - BAND_TOP) / wide + (BAND_TOP - y_a) / lanes["upper_a"]
+                                          + (y_a - sum(landing) / 2) / lanes["lower_bottom"])
+                    + VIA_OHMS["TopVia1"] / landing_vias
+                    + SHEET["Metal5"] * (sum(landing) / 2 - lower_edge) / lanes["lower_bottom"])
+        straps_b = SHEET["TopMetal1"] * ((y_b - lower_edge) / lanes["lower_top"] + (BAND_TOP - y_b) / lanes["upper_b"]
+                                         + (-plate_center - BAND_TOP) / wide)
+        remote = tracks_only + straps_a + straps_b
+        joins = tracks_only / 4
+        straps = (local + remote) / 4 - joins + bridges
+        wires = bus_in + pad_in + bus_out + pad_out + stacks + straps + joins
         wires_all.append(wires)
         totals.append(wires + fingers)
         print(f"  {column:4d}  {bus_in:8.3f}  {pad_in:7.3f}  {bus_out:9.3f}  {pad_out:7.3f}  {stacks:6.3f}  "
-              f"{plates:6.3f}  {wires:5.3f}  {fingers:12.3f}  {wires + fingers:12.3f}")
+              f"{straps:6.3f}  {joins:5.3f}  {wires:5.3f}  {fingers:12.3f}  {wires + fingers:12.3f}")
     print(f"notch_core: wires at most {max(wires_all):.3f} Ohm, spread {max(wires_all) - min(wires_all):.3f} Ohm "
-          f"(budget 0.5 Ohm, equal within 0.1 Ohm); with the switches' finger metal at most {max(totals):.3f} Ohm")
+          f"(budget 1.0 Ohm with the joins, equal within 0.2 Ohm); with the switches' finger metal at most "
+          f"{max(totals):.3f} Ohm")
     print(f"  stacks: Via1 to TopVia1 on each bar ({stack_port:.4f} port side, {stack_plate:.4f} plate side); "
           f"buses from the port label at the middle of the array; TopVia2 counts by path (RFIN, RFOUT): "
           + " ".join(f"{a}/{b}" for a, b in pads))
-    print("  plates: strap shares with half the current to each pair; finger metal: Metal1 strips over a third "
-          "of the finger and out to the bars")
+    print("  straps and joins: half the current to each pair, the lower pair's half through both of its "
+          "joins; joins: TopMetal2 tracks and their TopVia2 taps")
+    print("  tracks (um wide, strands): " + " ".join(f"{path}:{tracks[('A', path)]['width']:.1f}/"
+                                                  f"{len(tracks[('A', path)]['strands'])}" for path in range(PATHS))
+          + "; finger metal: Metal1 strips over a third of the finger and out to the bars")
     print(f"  left out: the MIM plates themselves and the diffusion contacts ({VIA_OHMS['Cont']:.0f} Ohm each), "
           "which belong to the devices")
 
@@ -739,6 +921,42 @@ def report(core, switch, middle, plate, port, gate, core_top, pads):
           f"Metal3 and Metal4 run to S1 {run_s1:.3f}, to S2 {run_s2:.3f}, gate line vias {gate_line:.3f}")
     print(f"  to S1: {to_s1:.2f} Ohm, to S2: {to_s2:.2f} Ohm, the same in every path (budget 5 Ohm, equal within 1 Ohm); "
           f"the poly straps inside each switch add about {poly:.0f} Ohm (distributed)")
+
+
+# Total capacitance of every plate net in an extracted view, couplings to any other net included
+def plate_capacitance(path):
+    if not path.is_file():
+        sys.exit(f"notch_core: {path}: no such file")
+    plates = {f"{plate}{index}": 0.0 for plate in "ab" for index in range(PATHS)}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "Cc":
+            continue
+        if len(tokens) < 4:
+            sys.exit(f"notch_core: {path}: line {number}: a capacitor needs two nodes and a value")
+        try:
+            value = float(tokens[3])
+        except ValueError:
+            sys.exit(f"notch_core: {path}: line {number}: {tokens[3]!r} is not a capacitance in farads")
+        for node in {tokens[1].lower(), tokens[2].lower()}:
+            if node in plates:
+                plates[node] += value
+    missing = [name for name, value in plates.items() if value == 0.0]
+    if missing:
+        sys.exit(f"notch_core: {path}: no capacitance on {', '.join(missing)}")
+    return plates
+
+
+def plate_table(path):
+    plates = plate_capacitance(path)
+    print(f"notch_core: plate capacitance (fF) from {path}, every coupling included")
+    print("  path      A      B")
+    for index in range(PATHS):
+        print(f"  {index:4d}  {plates[f'a{index}'] * 1e15:5.1f}  {plates[f'b{index}'] * 1e15:5.1f}")
+    for plate in "ab":
+        values = [plates[f"{plate}{index}"] for index in range(PATHS)]
+        print(f"notch_core: {plate.upper()} plates {min(values) * 1e15:.1f} to {max(values) * 1e15:.1f} fF, "
+              f"spread {(max(values) / min(values) - 1) * 100:.1f}% (equal within 10%)")
 
 
 def _count(area, via):
