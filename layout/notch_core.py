@@ -154,6 +154,22 @@ BIAS_X = PATHS * PITCH_X - 2.0
 TRACK_RIGHT = BIAS_X + 14.0
 
 
+# Via counts of the kit's via_stack cell that fit a rectangle, (Via1 to Via4, TopVia1)
+# The cell spaces large arrays wider along x only, so both directions are counted its way.
+def stack_counts(width, height):
+    size, enclosure = RULES["Vn_a"], RULES["Vn_c1"] + MARGIN
+    fit = lambda length, space: int((length - 2 * enclosure - size) / (size + space) + 1e-9) + 1  # noqa: E731
+    columns, rows = fit(width, RULES["Vn_b1"]), fit(height, RULES["Vn_b"])
+    if columns <= RULES["Vn_b1_nr"] or rows <= RULES["Vn_b1_nr"]:
+        columns = fit(width, RULES["Vn_b"])
+    top_size, top_enclosure = RULES["TV1_a"], RULES["TV1_d"] + MARGIN
+    top = [int((length - 2 * top_enclosure - top_size) / (top_size + RULES["TV1_b"]) + 1e-9) + 1
+           for length in (width, height)]
+    if min(columns, rows, *top) < 1:
+        sys.exit(f"notch_core: no room for the kit's via stack in {width:.2f} x {height:.2f} um")
+    return (columns, rows), tuple(top)
+
+
 # Snap a via array's corner to the drawing grid
 def on_grid(value):
     return round(value / RULES["grid"]) * RULES["grid"]
@@ -227,6 +243,17 @@ class Core:
             if level < last:
                 counts[VIAS[level]] = self.vias(VIAS[level], x0, y0, x1, y1)
         return counts
+
+    def kit_stack(self, x0, y0, x1, y1, low, high):
+        """Metals from low to high over one rectangle, with the kit's via_stack cell centred in it."""
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last + 1):
+            self.box(METALS[level], x0, y0, x1, y1)
+        (columns, rows), (top_columns, top_rows) = stack_counts(abs(x1 - x0), abs(y1 - y0))
+        self.pcell("via_stack", on_grid((x0 + x1) / 2), on_grid((y0 + y1) / 2), b_layer=low, t_layer=high,
+                   vn_columns=columns, vn_rows=rows, vt1_columns=top_columns, vt1_rows=top_rows)
+        return {via: (top_columns * top_rows if via == "TopVia1" else columns * rows)
+                for via in VIAS[first:last]}
 
     def single_via(self, via, x, y):
         size = VIA_RULE[via][0]
@@ -527,7 +554,7 @@ def draw_port_tile(core, select):
 
     # Stack the port pad up to TopMetal2 above the devices
     pad = (-32.5, 33.0, force_p["strips"][-1] + 0.5, 45.0)
-    core.stack(*pad, "Metal2", "TopMetal1")
+    core.kit_stack(*pad, "Metal2", "TopMetal1")
     core.vias("TopVia2", *pad)
 
     # Run port strips up to the pad, FORCE_N strips down to the track
@@ -690,7 +717,7 @@ def main():
         lower_gate = (UNIT_SIZE - gate[1], UNIT_SIZE - gate[0])
         for sign, end in ((1, gate[1]), (-1, lower_gate[1])):
             low, high = sorted((sign * (run_y[0] - 0.5), sign * (run_y[1] + 0.5)))
-            core.stack(gap[0], low, gap[1], high, "Metal3", "TopMetal1")
+            core.kit_stack(gap[0], low, gap[1], high, "Metal3", "TopMetal1")
             low, high = sorted((sign * run_y[0], sign * run_y[1]))
             core.stack(gap[1], low, end, high, "Metal3", "Metal4")
         core.label("TopMetal1", f"PHASE{column}", (gap[0] + gap[1]) / 2, core_top - 1.0)
@@ -786,7 +813,7 @@ def draw_bias(core):
         core.frame(db.DCplxTrans(1, 0, sign < 0, 0, 0))
         y = bottom + FEED + 0.28
         core.box("Metal1", feed_x + 0.02, y - 0.15, feed_x + 0.48, 34.5)
-        core.stack(feed_x - 0.2, 34.0, feed_x + 3.0, 37.6, "Metal1", "TopMetal1")
+        core.kit_stack(feed_x - 0.2, 34.0, feed_x + 3.0, 37.6, "Metal1", "TopMetal1")
         core.vias("TopVia2", feed_x - 0.4, 33.8, feed_x + 3.2, 37.8)
         core.box("TopMetal1", feed_x - 0.4, 33.8, feed_x + 3.2, 37.8)
     core.frame(db.DCplxTrans())
@@ -797,7 +824,7 @@ def draw_bias(core):
         core.single_via("Via1", x, sign * (bottom - 0.28))
     core.box("Metal2", x - 0.2, -(bottom - 0.1), x + 0.2, bottom - 0.1)
     core.box("Metal2", x - 0.2, -3.3, left + 19.0, -2.7)
-    core.stack(left + 18.0, -4.5, left + 21.0, -1.5, "Metal2", "TopMetal1")
+    core.kit_stack(left + 18.0, -4.5, left + 21.0, -1.5, "Metal2", "TopMetal1")
     for sign in (1, -1):
         core.frame(db.DCplxTrans(1, 0, sign < 0, 0, 0))
         core.pcell("cmim", left + 2.0, SPINE / 2, w=um(DECAP), l=um(DECAP))
@@ -908,7 +935,8 @@ def report(switch, middle, port, gate, core_top, pads, band):
     line = SHEET["TopMetal1"] * (core_top - (run_y[0] + run_y[1]) / 2) / 5.5
     across = SHEET["TopMetal1"] * (run_y[0] + run_y[1]) / 5.5
     pad_area = (-7.0, run_y[0] - 0.5, -1.5, run_y[1] + 0.5)
-    stack = sum(VIA_OHMS[via] / _count(pad_area, via) for via in ("Via3", "Via4", "TopVia1"))
+    (columns, rows), (top_columns, top_rows) = stack_counts(pad_area[2] - pad_area[0], pad_area[3] - pad_area[1])
+    stack = 2 * VIA_OHMS["Via3"] / (columns * rows) + VIA_OHMS["TopVia1"] / (top_columns * top_rows)
     double = 1 / (1 / SHEET["Metal3"] + 1 / SHEET["Metal4"])
     run_s1 = double * (gate[1] + 1.5) / run_width
     run_s2 = double * (UNIT_SIZE - gate[0] + 1.5) / run_width
