@@ -74,3 +74,61 @@ def test_netlist_without_subcircuit_fails(tmp_path):
     run = subprocess.run([sys.executable, str(SCRIPT), str(source), str(tmp_path / "out.spice")],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+# Plate capacitance of the merged view, as the layout script prints it
+@pytest.fixture
+def layout_script(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    import notch_core
+    return notch_core
+
+
+def plate_view(tmp_path, values, extra=""):
+    lines = ["* plates"] + [f"C{index} {net} VSS {value}" for index, (net, value) in enumerate(values.items())]
+    path = tmp_path / "plates.spice"
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def all_plates(value=1e-13):
+    return {f"{plate}{index}": value for plate in "ab" for index in range(8)}
+
+
+def test_plate_capacitance_sums_every_coupling(tmp_path, layout_script):
+    values = all_plates()
+    path = plate_view(tmp_path, values, "Cab a3 b3 5e-14\nCport A3 RFIN 2e-14\n")
+    plates = layout_script.plate_capacitance(path)
+    assert plates["a3"] == pytest.approx(1.7e-13)
+    assert plates["b3"] == pytest.approx(1.5e-13)
+    assert plates["a2"] == pytest.approx(1e-13)
+
+
+@pytest.mark.parametrize("high", ["a0", "a7"])
+def test_plate_spread_uses_the_extremes(tmp_path, layout_script, capsys, high):
+    values = all_plates()
+    values[high] = 1.2e-13
+    values["a4"] = 0.9e-13
+    layout_script.plate_table(plate_view(tmp_path, values))
+    out = capsys.readouterr().out
+    assert "A plates 90.0 to 120.0 fF, spread 33.3%" in out
+    assert "B plates 100.0 to 100.0 fF, spread 0.0%" in out
+
+
+def test_plate_missing_fails(tmp_path, layout_script):
+    values = all_plates()
+    del values["b5"]
+    path = plate_view(tmp_path, values)
+    with pytest.raises(SystemExit, match=f"{path}.*b5"):
+        layout_script.plate_capacitance(path)
+
+
+def test_plate_garbled_value_fails(tmp_path, layout_script):
+    path = plate_view(tmp_path, all_plates(), "Cbad a1 VSS 12fF?\n")
+    with pytest.raises(SystemExit, match=f"{path}.*not a capacitance"):
+        layout_script.plate_capacitance(path)
+
+
+def test_plate_view_missing_fails(tmp_path, layout_script):
+    with pytest.raises(SystemExit, match="no such file"):
+        layout_script.plate_capacitance(tmp_path / "none.spice")
