@@ -41,3 +41,18 @@ With `--extracted`, the script prints the total capacitance of every plate net i
 | 7 | 313.3 | 310.4 |
 
 The A plates lie within 4.4% and the B plates within 6.6%, inside the 10% budget. They are about twice the one-column drawing's 158 and 247 fF, which adds to the plates' share of the port capacitance. The `port_capacitance` record on the same view reads 1.292 pF at RFIN and 1.291 pF at RFOUT at 510 MHz, within the 1.3 pF budget (`signoff sim signoff/stopnotch.toml port_capacitance --corner tt`). The record holds path 0, whose joins are the longest. The attempts that led to these figures are in the note on the join budgets.
+
+## Sign-off and whole-filter runs
+
+`signoff run signoff/notch_core.toml -j 2` ended in SIGNOFF PASS after `make -B layout extracted`: DRC clean, LVS matched, the planted narrow switch caught by LVS, and `core_switch_match` on the extracted core at 1.44% (tt), 0.90% (slow_cold), 1.49% (slow_hot) and 2.57% (fast_hot) worst deviation over 8 mismatch samples, against 15%.
+
+The whole filter was run once at each of two corners on the extracted common-centroid core, with the counter and phase drivers still as schematics. The earlier figures are those of the one-column drawing.
+
+| Run | Rejection | Insertion loss | S11 | Power |
+|---|---|---|---|---|
+| tt, fs = 400 MHz, common-centroid core | 24.22 dB | 1.92 dB | -9.65 dB | 9.56 mW |
+| tt, fs = 400 MHz, one-column core | 23.3 dB | 1.85 dB | -9.7 dB | 9.38 mW |
+| fast_hot, fs = 450 MHz, common-centroid core | 21.54 dB | 1.84 dB | -9.12 dB | 13.91 mW |
+| fast_hot, fs = 450 MHz, one-column core | 19.58 dB | not recorded here | -9.22 dB | not recorded here |
+
+The commands were `signoff sim signoff/stopnotch.toml notch --corner tt --at fs=4e8 --samples 0` and `signoff sim signoff/stopnotch.toml notch --corner fast_hot --at fs=4.5e8 --samples 0`. The rejection rose by about 1 and 2 dB, while the loss rose by 0.07 dB, about what the extra 0.5 Ohm of joins costs, and the power by 0.18 mW. The two runs took 23 and 29 CPU minutes of analysis while the machine carried other work, against 6.5 to 10 minutes in the last clean-clone run. The cause was not separated from the machine's load, because no run of the one-column core was made alongside. No other bench of `signoff/stopnotch.toml` and no other corner was run on this core.
