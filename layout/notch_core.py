@@ -705,7 +705,7 @@ def main():
 
         # Draw S1 in the upper half and S2 as its point image in the lower half
         core.frame(db.DCplxTrans(1, 0, False, x, 0))
-        plate, port, gate = draw_half(core, switch, column, pads[column][0])
+        _, port, gate = draw_half(core, switch, column, pads[column][0])
         core.frame(db.DCplxTrans(1, 180, False, x + UNIT_SIZE, 0))
         draw_half(core, switch, column, pads[column][1])
 

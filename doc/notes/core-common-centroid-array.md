@@ -55,4 +55,4 @@ The whole filter was run once at each of two corners on the extracted common-cen
 | fast_hot, fs = 450 MHz, common-centroid core | 21.54 dB | 1.84 dB | -9.12 dB | 13.91 mW |
 | fast_hot, fs = 450 MHz, one-column core | 19.58 dB | not recorded here | -9.22 dB | not recorded here |
 
-The commands were `signoff sim signoff/stopnotch.toml notch --corner tt --at fs=4e8 --samples 0` and `signoff sim signoff/stopnotch.toml notch --corner fast_hot --at fs=4.5e8 --samples 0`. The rejection rose by about 1 and 2 dB, while the loss rose by 0.07 dB, about what the extra 0.5 Ohm of joins costs, and the power by 0.18 mW. The two runs took 23 and 29 CPU minutes of analysis while the machine carried other work, against 6.5 to 10 minutes in the last clean-clone run. The cause was not separated from the machine's load, because no run of the one-column core was made alongside. No other bench of `signoff/stopnotch.toml` and no other corner was run on this core.
+The commands were `signoff sim signoff/stopnotch.toml notch --corner tt --at fs=4e8 --samples 0` and `signoff sim signoff/stopnotch.toml notch --corner fast_hot --at fs=4.5e8 --samples 0`. The rejection rose by about 1 and 2 dB, while the loss rose by 0.07 dB (about 0.04 dB for the 0.5 Ohm that the joins add to each path) and the power by 0.18 mW. The two runs took 23 and 29 CPU minutes of analysis while the machine carried other work, against 6.5 to 10 minutes in the last clean-clone run. The cause was not separated from the machine's load, because no run of the one-column core was made alongside. No other bench of `signoff/stopnotch.toml` and no other corner was run on this core.
