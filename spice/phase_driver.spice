@@ -1,12 +1,12 @@
 * Phase driver
-.subckt phase_driver A B PHASE VDD VSS
+.subckt phase_driver QB HOLD_N PHASE VDD VSS
 
-* NAND2, PHASE is high while A is low or B is low
+* NAND2, PHASE is high while QB is low or HOLD_N is low
 * Small, because QB comes from the retimer inside the counter and each stage after it tapers by about three.
-XNAP1 N1 A VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XNAP2 N1 B VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XNAN1 N1 A NM VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XNAN2 NM B VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XNAP1 N1 QB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XNAP2 N1 HOLD_N VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XNAN1 N1 QB NM VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XNAN2 NM HOLD_N VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * taper, a fanout of about three a stage, so both edges stay short at every corner
 XP1 N2 N1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
