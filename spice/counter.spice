@@ -42,7 +42,7 @@ XT4P BF CK B VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 .subckt counter_stage CK RCK RCKN D CLR FOOT EVAL EMPTYN X Y QI Q QB VDD VSS
 
 * input latch, transparent while CK is low
-* X must rise within the low phase after QI of the previous stage falls
+* wide PMOS pair, because X must rise within the low phase after QI of the previous stage falls
 XP1A P1 D VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XP1B X CK P1 VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * FOOT is the enable in stage 0 and VSS elsewhere
@@ -80,7 +80,8 @@ XNRA R2 QI VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.6
 * held low while the ring is clear, as the clock may stop high
 XNRC RO CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* driver output, QB run and NAND input
+* QB, one inverter to the run and the driver's NAND
+* QB toggles at fs only, while a wider buffer would load RO and with it the retimer clocks at 8 fs.
 XPB QB RO VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XNB QB RO VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
@@ -89,13 +90,15 @@ XNB QB RO VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2
 * Ring counter
 .subckt counter CLK RUN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDD VSS
 
-* clock buffer, a taper of about three
+* clock buffer
+* 24 um behind the 50 Ohm pin, then 48 um for the ring, the retimer clock, the synchroniser and the CK wire
 XCKP1 CKN CLK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XCKN1 CKN CLK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XCKP2 CKD CKN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 XCKN2 CKD CKN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * retimer clock, one and two inverters behind CK
+* 18 and 36 um, as narrower ones left RCK close to a sine at slow_cold and RO never swung
 XRCKP1 RCKND CK VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XRCKN1 RCKND CK VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 XRCKP2 RCKD RCKN VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
