@@ -10,4 +10,4 @@ The counter's budget is 1.5 mW at tt, fs = 400 MHz, with estimated wires on its 
 | Clock stages as before the rebuild, ring devices narrowed | 2.67 mW at 3.2 GHz (hand run) | phase 0 on for 420 ps at slow_cold |
 | Ring devices back at their earlier widths (committed) | 2.83 mW at 3.2 GHz | counts at every corner, pairs spread by 9.8 ps at slow_cold |
 
-The retimer clock and the CK driver cannot be narrowed without losing the retimed phase at the slow corners (notes on the weak retimer clock and on the lighter ring stages). Not tried for lack of time: gating the synchroniser's clock while SYNC2 is high, which would take about 18 um of gate (an estimated 0.15 mW) off CK, and taking the synchroniser's complementary clock from CKN to drop the CKS inverter.
+The retimer clock and the CK driver cannot be narrowed without losing the retimed phase at the slow corners (notes on the weak retimer clock and on the lighter ring stages). Taking the synchroniser's complementary clock from CKN, which drops the CKS inverter, saved only 0.08 mW in a hand run of the same deck (2.75 mW), and was not kept, as the ring and startup benches would have to be run again. Gating the synchroniser's clock while SYNC2 is high, which would take about 18 um of gate off CK, was not tried.
