@@ -77,3 +77,7 @@ The hop is 31 to 34 ps shorter than before the rebuild at the slow corners. The 
 ## Ring recovery and start-up
 
 `signoff sim signoff/stopnotch.toml ring --corner tt,slow_cold,slow_hot,fast_hot --at case=1,2,3,4 -j 2 --samples 0` counted no phase error in any of the 16 runs. `signoff sim signoff/stopnotch.toml startup --corner tt,slow_cold,slow_hot,fast_hot --at fs=4.5e8 -j 2 --samples 0`, with the routed controller, counted no phase error after reset and no test-mode error at any corner. The clock-to-phase delay was 16.4 ps at tt, 236.7 ps at slow_cold, 228.7 ps at slow_hot and 171.7 ps at fast_hot (modulo one period).
+
+## Whole filter
+
+`signoff sim signoff/stopnotch.toml notch --corner tt --at fs=4e8 --samples 0`, with the extracted core and the counter and drivers from their schematics, gave 8.77 mW of supply power against the 8 mW target (the CI run before the rebuild read 9.55 mW), 24.1 dB of rejection, 1.96 dB of insertion loss and -9.71 dB of S11. No other corner or fs was run on the whole filter.
