@@ -67,11 +67,22 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 
+# Find the kit
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("notch_core: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        sys.exit(f"notch_core: PDK_ROOT={root} holds no ihp-sg13g2")
+    return kit
+
+
 # Read the kit's layout rules by name
 # The PCells' technology file lacks the wide-line space of TopMetal2, which the DRC deck's own
 # rule file adds.
 def kit_rules():
-    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+    tech = kit_folder() / "libs.tech/klayout"
     rules = {}
     for path, key in ((tech / "python/sg13g2_pycell_lib/sg13g2_tech.json", "techParams"),
                       (tech / "tech/drc/rule_decks/sg13g2_tech_default.json", "drc_rules")):
@@ -181,7 +192,7 @@ def um(value):
 
 class Core:
     def __init__(self):
-        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+        pdk = kit_folder() / "libs.tech/klayout/python"
         sys.path[0:0] = [str(pdk), str(pdk / "pycell4klayout-api/source/python")]
         import klayout.db as db
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev

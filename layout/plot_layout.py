@@ -20,6 +20,8 @@ def main():
     # Load the layout with the kit's layer colours
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("plot_layout: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
     colours = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     if not colours.is_file():
         sys.exit(f"plot_layout: {colours}: no such file")
