@@ -5,8 +5,14 @@ Four-wire switch resistance in test mode
 .param second={first + 7*short + long}
 .param tstop={second + 7*short + 5n}
 
-* supply
+* supply through the package
+* Bond wire and pin on VDD, and a down-bonded VSS to the board ground that the tester and the
+* port terminations share. These R and L elements are the package model, not devices.
 VVDD vdd 0 {vdd}
+LPKGVDD vdd vdd_bond 1n
+RPKGVDD vdd_bond vdd_die 0.1
+LPKGVSS vss_die vss_bond 0.3n
+RPKGVSS vss_bond 0 0.05
 
 * tester drivers, 50 Ohm with 0.5 ns edges
 VRESET reset_drive 0 pwl(0 0 2n 0 2.5n {vdd})
@@ -50,7 +56,7 @@ RTERMIN rfin_board 0 50
 CBOARDOUT rfout rfout_board 1n
 RTERMOUT rfout_board 0 50
 
-XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch
+XDUT vdd_die vss_die rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch
 
 * Gear integration: the operating point stalled with 'timestep too small' in one slow_cold sample.
 .option method=gear

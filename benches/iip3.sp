@@ -16,8 +16,16 @@
 
 .include ../spice/stopnotch.spice
 
-* supply and controls
+* supply through the package
+* Bond wire and pin on VDD, and a down-bonded VSS to the board ground that the sources and the
+* load share. These R and L elements are the package model, not devices.
 VDD vdd 0 {vdd}
+LPKGVDD vdd vdd_bond 1n
+RPKGVDD vdd_bond vdd_die 0.1
+LPKGVSS vss_die vss_bond 0.3n
+RPKGVSS vss_bond 0 0.05
+
+* controls
 VRESET reset_src 0 pwl(0 0 1n 0 1.1n {vdd})
 RRESET reset_src reset_n 50
 VTEST test 0 0
@@ -43,7 +51,7 @@ RFORCEN force_n 0 1meg
 RSENSEP sense_p 0 1meg
 RSENSEN sense_n 0 1meg
 
-XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch
+XDUT vdd_die vss_die rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch
 
 .control
 set num_threads=1

@@ -30,8 +30,16 @@
 
 .include ../spice/stopnotch.spice
 
-* supply and controls
+* supply through the package
+* Bond wire and pin on VDD, and a down-bonded VSS to the board ground that the sources and the
+* load share. These R and L elements are the package model, not devices.
 VDD vdd 0 {vdd}
+LPKGVDD vdd vdd_bond 1n
+RPKGVDD vdd_bond vdd_die 0.1
+LPKGVSS vss_die vss_bond 0.3n
+RPKGVSS vss_bond 0 0.05
+
+* controls
 VRESET reset_src 0 pwl(0 0 1n 0 1.1n {vdd})
 RRESET reset_src reset_n 50
 VTEST test 0 0
@@ -57,17 +65,20 @@ RFORCEN force_n 0 1meg
 RSENSEP sense_p 0 1meg
 RSENSEN sense_n 0 1meg
 
-XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch
+XDUT vdd_die vss_die rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch
 
 .control
 set num_threads=1
 * Keep trtol at 7: with XSPICE devices present ngspice drops it to 1.
 set xtrtol=7
-save v(src) v(pin) v(out) i(vdd)
+save v(src) v(pin) v(out) i(vdd) v(vdd_die) v(vss_die)
 tran $&sample_step $&tstop_value $&feedthrough_start_value $&max_step_value
-linearize v(src) v(pin) v(out) i(vdd)
+* Write the on-die supply on the simulator's own time points, before linearize, because the
+* 39 ps print step at 100 MHz would clip the spikes of the bounce.
 set wr_singlescale
 set wr_vecnames
+wrdata notch_supply.txt v(vdd_die) v(vss_die)
+linearize v(src) v(pin) v(out) i(vdd)
 wrdata notch.txt v(src) v(pin) v(out) i(vdd)
 echo "fs_hz = $&fs_value"
 echo "feedthrough_start_s = $&feedthrough_start_value"

@@ -63,7 +63,7 @@ def figures(run, fs, tone_start, settle, vdd):
 
     s21_low, s11_low = points[fs - OFFSET]
     s21_high, s11_high = points[fs + OFFSET]
-    return {
+    results = {
         "rejection_db": spectra.rejection_db(notch, s21_high),
         "il_db": spectra.insertion_loss_db(s21_low, s21_high),
         "s11_db": spectra.worst_s11_db(s11_low, s11_high),
@@ -75,6 +75,22 @@ def figures(run, fs, tone_start, settle, vdd):
         "power_mw": spectra.power_mw(time, run["i(vdd)"], vdd, start, stop),
     }
 
+    # clock lines with every tone off
+    # RFIN is read at the board side of its coupling capacitor, across the 50 Ohm source, and
+    # RFOUT across the load, so each line is the power delivered into that 50 Ohm.
+    for port, node in (("rfin", "v(pin)"), ("rfout", "v(out)")):
+        below, above = spectra.worst_lines_dbm(time, run[node], fs, leak_start, tone_start)
+        results[f"{port}_line_below_1ghz_dbm"], results[f"{port}_line_below_1ghz_hz"] = below
+        results[f"{port}_line_above_1ghz_dbm"], results[f"{port}_line_above_1ghz_hz"] = above
+    return results
+
+
+def supply_bounce_mv(path, start):
+    """Peak-to-peak on-die supply, v(vdd_die) - v(vss_die), from start to the end of the run."""
+    supply = spectra.read_wrdata(path, ("v(vdd_die)", "v(vss_die)"), uniform=False)
+    return 1e3 * spectra.peak_to_peak(supply["time"], supply["v(vdd_die)"] - supply["v(vss_die)"],
+                                      start, supply["time"][-1])
+
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
@@ -84,8 +100,12 @@ def main():
     print(f"notch_post: reading the run in {folder}", file=sys.stderr)
     run = spectra.read_wrdata(folder / "notch.txt")
     results = figures(run, bench_fs(folder), deck_value(folder, "tone_start_s"), deck_value(folder, "settle_s"), vdd)
+
+    # Take the bounce over the whole saved span, from 70 ns after the clock starts to the end,
+    # so the tone-off window and the tone window both count.
+    results["supply_bounce_mv"] = supply_bounce_mv(folder / "notch_supply.txt", deck_value(folder, "feedthrough_start_s"))
     for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6g}" if name.endswith("_hz") else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

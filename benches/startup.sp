@@ -7,20 +7,27 @@
 .include ../spice/stopnotch.spice
 .include ../spice/controller_routed.spice
 
-* supply ramp, then reset release
-VDD vdd 0 pwl(0 0 1n {vdd})
-VRESET reset_src 0 pwl(0 0 1.5n 0 {1.5n+tedge} {vdd})
+* supply ramp through the package, then reset release
+* The ramp takes 20 ns, because the package and the decoupling ring near 0.5 GHz and a 1 ns ramp
+* would overshoot the on-die supply. The die's node is vdd, so the phase check reads its supply.
+* LPKG and RPKG are the package model (bond wire and pin), not devices.
+VDD vdd_board 0 pwl(0 0 20n {vdd})
+LPKGVDD vdd_board vdd_bond 1n
+RPKGVDD vdd_bond vdd 0.1
+LPKGVSS vss vss_bond 0.3n
+RPKGVSS vss_bond 0 0.05
+VRESET reset_src 0 pwl(0 0 21.5n 0 {21.5n+tedge} {vdd})
 RRESET reset_src reset_n 50
 
-* test mode from 10 ns: three strobes select switch 3, then TEST falls at 23 ns
+* test mode from 30 ns: three strobes select switch 3, then TEST falls at 43 ns
 * The strobes are 5 ns apart, the period that the controller's flow constrains.
-VTEST test_src 0 pwl(0 0 10n 0 {10n+tedge} {vdd} 23n {vdd} {23n+tedge} 0)
+VTEST test_src 0 pwl(0 0 30n 0 {30n+tedge} {vdd} 43n {vdd} {43n+tedge} 0)
 RTEST test_src test 50
-VSTROBE strobe_src 0 pulse(0 {vdd} 11n {tedge} {tedge} {1n-tedge} 5n 3)
+VSTROBE strobe_src 0 pulse(0 {vdd} 31n {tedge} {tedge} {1n-tedge} 5n 3)
 RSTROBE strobe_src strobe 50
 
 * clock at 8 fs through 50 Ohm, running from the end of the ramp
-VCLK clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {tclock/2-tedge} {tclock})
+VCLK clk_src 0 pulse(0 {vdd} 20n {tedge} {tedge} {tclock/2-tedge} {tclock})
 RCLK clk_src clk 50
 
 * ports terminated in 50 Ohm through the board coupling
@@ -36,14 +43,14 @@ RSENSEP sense_p 0 1meg
 RSENSEN sense_n 0 1meg
 
 * routed controller in standard cells, on the filter's supply
-XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch_routed
+XDUT vdd vss rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch_routed
 
 .control
 set num_threads=1
 save v(clk) v(reset_n) v(test) v(vdd) v(xdut.xfilter.phase0) v(xdut.xfilter.phase1) v(xdut.xfilter.phase2) v(xdut.xfilter.phase3)
 + v(xdut.xfilter.phase4) v(xdut.xfilter.phase5) v(xdut.xfilter.phase6) v(xdut.xfilter.phase7)
 + v(strobe) v(xdut.run) v(xdut.hold_n2) v(xdut.hold_n3) v(xdut.plate_sel2) v(xdut.plate_sel3) v(xdut.port_sel0)
-tran 10p 33.5n
+tran 10p 53.5n
 linearize
 let phase0 = v(xdut.xfilter.phase0)
 let phase1 = v(xdut.xfilter.phase1)

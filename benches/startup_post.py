@@ -10,17 +10,25 @@ from measure import phases  # noqa: E402
 DATA = "startup_phases.txt"
 SELECTS = "startup_selects.txt"
 
-# Controller outputs in test mode: TEST rises at 10 ns, strobes at 11, 16 and 21 ns step the
-# index to switch 3, and TEST falls at 23 ns
+# Controller outputs in test mode, timed from the rise of TEST: strobes 1, 6 and 11 ns after it
+# step the index to switch 3, and TEST falls 13 ns after it
 HIGH, LOW = 1, 0
 TEST_MODE_CHECKS = [
-    (20.5e-9, "v(xdut.run)", LOW), (20.5e-9, "v(xdut.plate_sel2)", HIGH), (20.5e-9, "v(xdut.plate_sel3)", LOW),
-    (20.5e-9, "v(xdut.hold_n2)", LOW), (20.5e-9, "v(xdut.hold_n3)", HIGH), (20.5e-9, "v(xdut.port_sel0)", HIGH),
-    (22.9e-9, "v(xdut.run)", LOW), (22.9e-9, "v(xdut.plate_sel2)", LOW), (22.9e-9, "v(xdut.plate_sel3)", HIGH),
-    (22.9e-9, "v(xdut.hold_n2)", HIGH), (22.9e-9, "v(xdut.hold_n3)", LOW), (22.9e-9, "v(xdut.port_sel0)", HIGH),
-    (25.0e-9, "v(xdut.run)", HIGH), (25.0e-9, "v(xdut.plate_sel2)", LOW), (25.0e-9, "v(xdut.plate_sel3)", LOW),
-    (25.0e-9, "v(xdut.hold_n2)", HIGH), (25.0e-9, "v(xdut.hold_n3)", HIGH), (25.0e-9, "v(xdut.port_sel0)", LOW),
+    (10.5e-9, "v(xdut.run)", LOW), (10.5e-9, "v(xdut.plate_sel2)", HIGH), (10.5e-9, "v(xdut.plate_sel3)", LOW),
+    (10.5e-9, "v(xdut.hold_n2)", LOW), (10.5e-9, "v(xdut.hold_n3)", HIGH), (10.5e-9, "v(xdut.port_sel0)", HIGH),
+    (12.8e-9, "v(xdut.run)", LOW), (12.8e-9, "v(xdut.plate_sel2)", LOW), (12.8e-9, "v(xdut.plate_sel3)", HIGH),
+    (12.8e-9, "v(xdut.hold_n2)", HIGH), (12.8e-9, "v(xdut.hold_n3)", LOW), (12.8e-9, "v(xdut.port_sel0)", HIGH),
+    (15.0e-9, "v(xdut.run)", HIGH), (15.0e-9, "v(xdut.plate_sel2)", LOW), (15.0e-9, "v(xdut.plate_sel3)", LOW),
+    (15.0e-9, "v(xdut.hold_n2)", HIGH), (15.0e-9, "v(xdut.hold_n3)", HIGH), (15.0e-9, "v(xdut.port_sel0)", LOW),
 ]
+
+
+def test_mode_checks(selects, supply):
+    """The checks at their instants in the run, from the first rise of TEST."""
+    rises = phases.crossings(selects["time"], selects["v(test)"], supply / 2, rising=True)
+    if len(rises) == 0:
+        raise phases.PhaseError("TEST never rises, so test mode was not entered")
+    return [(rises[0] + offset, column, expected) for offset, column, expected in TEST_MODE_CHECKS]
 
 
 def main():
@@ -36,7 +44,7 @@ def main():
         supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not supply > 0:
             raise phases.PhaseError("SIGNOFF_VDD is not set")
-        failed = phases.level_errors(selects, TEST_MODE_CHECKS, supply)
+        failed = phases.level_errors(selects, test_mode_checks(selects, supply), supply)
     except phases.PhaseError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1

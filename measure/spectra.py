@@ -234,6 +234,53 @@ def iip3_dbm(p_in_dbm, p_fundamental_out_dbm, p_product_out_dbm):
     return p_in_dbm + (p_fundamental_out_dbm - p_product_out_dbm) / 2.0
 
 
+def line_power_dbm(time, signal, frequency, start, stop):
+    """Power of one line into the 50 Ohm across which signal is read."""
+    return float(output_power_dbm(abs(phasor(time, signal, frequency, start, stop))))
+
+
+def worst_lines_dbm(time, signal, fs, start, stop, split=1e9, harmonics=16):
+    """Worst line among the multiples of fs below split, and among those from split up to
+    harmonics times fs, each as (dBm into 50 Ohm, frequency in Hz).
+
+    The window [start, stop) must hold whole periods of fs, so every multiple is an exact bin.
+    """
+    if not fs > 0:
+        raise ValueError(f"fs {fs:g} Hz is not positive")
+    first, last, _ = _span(time, start, stop)
+    if not np.any(np.asarray(signal, dtype=float)[first:last]):
+        raise ValueError("the signal is zero everywhere in the window (wrong column or no run)")
+    below, above = [], []
+    for multiple in range(1, harmonics + 1):
+        frequency = multiple * fs
+        level = line_power_dbm(time, signal, frequency, start, stop)
+        (below if frequency < split else above).append((level, frequency))
+
+    # Both bands must hold a line, or the figure would stand for nothing
+    if not below or not above:
+        raise ValueError(
+            f"fs = {fs:g} Hz puts no multiple up to {harmonics} on one side of {split:g} Hz")
+    return max(below), max(above)
+
+
+def peak_to_peak(time, signal, start, stop):
+    """Largest minus smallest sample in [start, stop], on any time grid."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size:
+        raise ValueError("signal is not on the time column")
+    if not stop > start:
+        raise ValueError(f"window [{start:g}, {stop:g}] is empty")
+    slack = 1e-6 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise ValueError(
+            f"window [{start:g}, {stop:g}] lies outside the data [{time[0]:g}, {time[-1]:g}]")
+    inside = signal[(time >= start - slack) & (time <= stop + slack)]
+    if inside.size < 2:
+        raise ValueError(f"window [{start:g}, {stop:g}] holds fewer than two samples")
+    return float(inside.max() - inside.min())
+
+
 def power_mw(time, current, vdd, start, stop):
     """Mean supply power in mW over [start, stop).
 

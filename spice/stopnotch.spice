@@ -3,6 +3,7 @@
 .include phase_driver.spice
 .include controller_rtl.spice
 .include notch_core.spice
+.include decap.spice
 
 * filter with the controller's RTL, for the normal-mode benches
 .subckt stopnotch VDD VSS RFIN RFOUT CLK RESET_N TEST STROBE FORCE_P FORCE_N SENSE_P SENSE_N
@@ -46,6 +47,9 @@ XDRIVE5 QBW5 HOLD_N5 PHASED5 VDD VSS phase_driver
 XDRIVE6 QBW6 HOLD_N6 PHASED6 VDD VSS phase_driver
 XDRIVE7 QBW7 HOLD_N7 PHASED7 VDD VSS phase_driver
 
+* supply decoupling, beside the driver row and the counter
+XDECAP DECAP_VDD DECAP_VSS decap
+
 * core
 XCORE RFIN RFOUT PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 PHASE6 PHASE7
 + PLATE_SEL0 PLATE_SEL1 PLATE_SEL2 PLATE_SEL3 PLATE_SEL4 PLATE_SEL5 PLATE_SEL6 PLATE_SEL7 PLATE_SEL8 PLATE_SEL9 PLATE_SEL10 PLATE_SEL11 PLATE_SEL12 PLATE_SEL13 PLATE_SEL14 PLATE_SEL15
@@ -55,6 +59,10 @@ XCORE RFIN RFOUT PHASE0 PHASE1 PHASE2 PHASE3 PHASE4 PHASE5 PHASE6 PHASE7
 * These R and C elements are wire estimates, not devices, and leave the top once it is drawn and
 * extracted. The figures come from the floorplan in the note on the counter and driver floorplan,
 * with the sheet resistance and capacitance of the kit's Magic extraction deck (typical style).
+
+* decoupling straps, 100 um of TopMetal1 20 um wide on each supply with its via stacks
+RWDECAPP VDD DECAP_VDD 0.1
+RWDECAPN VSS DECAP_VSS 0.1
 
 * clock input, 200 um of Metal3 2 um wide from the pad to the clock buffer
 CWCLK1 CLK VSS 10f

@@ -20,8 +20,12 @@ SETTLE = 160e-9
 STOP = 300e-9
 
 
+# clock lines at both ports, {multiple of fs: (peak volts at RFIN, peak volts at RFOUT)}
+LINES = {2: (1e-4, 2e-4), 8: (0.01, 0.008), 16: (0.005, 0.006)}
+
+
 def notch_run(s21_low, s21_notch, s21_high, leak=1e-7, s11=(0.1, 0.2), current=-4e-3,
-              tau=None, notch_start=None, fs=FS):
+              tau=None, notch_start=None, fs=FS, lines=LINES):
     """A run as benches/notch.sp writes it, with chosen responses and clock feedthrough at fs.
 
     With tau given, the feedthrough builds up from the ring start and the notch residue moves
@@ -33,6 +37,9 @@ def notch_run(s21_low, s21_notch, s21_high, leak=1e-7, s11=(0.1, 0.2), current=-
     source = np.zeros_like(time)
     out = leak * building * np.cos(2 * np.pi * fs * time + 1.0)
     pin = np.zeros_like(time)
+    for multiple, (line_in, line_out) in lines.items():
+        pin += line_in * np.cos(2 * np.pi * multiple * fs * time + 0.2 * multiple)
+        out += line_out * np.cos(2 * np.pi * multiple * fs * time - 0.5 * multiple)
     for frequency, s21, reflection in ((fs - 6e7, s21_low, s11[0]), (fs, s21_notch, 0.9), (fs + 6e7, s21_high, s11[1])):
         wave = SOURCE * np.cos(2 * np.pi * frequency * time)
         response = s21
@@ -95,6 +102,64 @@ def test_lowest_fs_known_answer():
     result = figures(10 ** (-1 / 20), 10 ** (-25 / 20), 10 ** (-2 / 20), fs=1e8)
     assert result["rejection_db"] == pytest.approx(23.0, abs=0.01)
     assert result["il_db"] == pytest.approx(2.0, abs=0.01)
+
+
+def dbm(volts):
+    return 10 * np.log10(volts ** 2 / 100 / 1e-3)
+
+
+def test_clock_lines_known_levels():
+    # 10 mV peak into 50 Ohm is -30 dBm; at 400 MHz only fs and 2 fs lie below 1 GHz
+    result = figures(10 ** (-1 / 20), 10 ** (-25 / 20), 10 ** (-2 / 20))
+    assert result["rfin_line_above_1ghz_dbm"] == pytest.approx(-30.0, abs=0.01)
+    assert result["rfin_line_above_1ghz_hz"] == pytest.approx(8 * FS)
+    assert result["rfout_line_above_1ghz_dbm"] == pytest.approx(dbm(0.008), abs=0.01)
+    assert result["rfin_line_below_1ghz_dbm"] == pytest.approx(dbm(1e-4), abs=0.01)
+    assert result["rfout_line_below_1ghz_dbm"] == pytest.approx(dbm(2e-4), abs=0.01)
+    assert result["rfout_line_below_1ghz_hz"] == pytest.approx(2 * FS)
+
+
+def test_clock_lines_either_port_worse():
+    # The same lines with the ports swapped must swap the figures
+    swapped = {multiple: (line_out, line_in) for multiple, (line_in, line_out) in LINES.items()}
+    straight = figures(1, 0.05, 1)
+    crossed = figures(1, 0.05, 1, lines=swapped)
+    for band in ("below", "above"):
+        assert crossed[f"rfin_line_{band}_1ghz_dbm"] == pytest.approx(straight[f"rfout_line_{band}_1ghz_dbm"], abs=0.01)
+        assert crossed[f"rfout_line_{band}_1ghz_dbm"] == pytest.approx(straight[f"rfin_line_{band}_1ghz_dbm"], abs=0.01)
+
+
+def test_clock_lines_at_lowest_fs():
+    # At 100 MHz, 8 fs = 800 MHz falls below 1 GHz and 16 fs above
+    result = figures(1, 0.05, 1, fs=1e8)
+    assert result["rfin_line_below_1ghz_hz"] == pytest.approx(8e8)
+    assert result["rfin_line_below_1ghz_dbm"] == pytest.approx(-30.0, abs=0.01)
+    assert result["rfout_line_above_1ghz_hz"] == pytest.approx(1.6e9)
+    assert result["rfout_line_above_1ghz_dbm"] == pytest.approx(dbm(0.006), abs=0.01)
+
+
+def test_silent_port_fails():
+    # A port column of zeros means a wrong node or no run, never a quiet port
+    run, start = notch_run(1, 0.05, 1, lines={})
+    with pytest.raises(ValueError, match="zero everywhere"):
+        notch_post.figures(run, FS, start, SETTLE, 1.2)
+
+
+def test_supply_bounce_known_answer(tmp_path):
+    # A 30 mV dip of VDD and a 10 mV rise of VSS at one instant read 40 mV; the ramp before start is left out
+    path = tmp_path / "notch_supply.txt"
+    rows = [(0.0, 1.0, 0.0), (69e-9, 1.2, 0.0), (70e-9, 1.2, 0.0), (80e-9, 1.17, 0.01), (80.02e-9, 1.2, 0.0), (90e-9, 1.2, 0.0)]
+    path.write_text(" time v(vdd_die) v(vss_die)\n" + "".join(f" {a:.6e} {b} {c}\n" for a, b, c in rows))
+    assert notch_post.supply_bounce_mv(path, 70e-9) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_supply_bounce_missing_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        notch_post.supply_bounce_mv(tmp_path / "notch_supply.txt", 70e-9)
+    path = tmp_path / "notch_supply.txt"
+    path.write_text(" time v(vdd_die)\n 0 1.2\n 1e-9 1.2\n")
+    with pytest.raises(ValueError, match="no column v\\(vss_die\\)"):
+        notch_post.supply_bounce_mv(path, 0.0)
 
 
 def test_short_run_fails():

@@ -210,3 +210,104 @@ def test_regrid_bad_step_fails():
         spectra.regrid({"time": time, "v(out)": time}, 0)
     with pytest.raises(ValueError):
         spectra.regrid({"time": time, "v(out)": time}, 1e-9)
+
+
+# Clock lines and supply bounce
+
+LINE_FS = 4e8
+LINE_STEP = 1 / (256 * LINE_FS)
+
+
+def line_run(levels, fs=LINE_FS, periods=8):
+    """Lines at multiples of fs, {multiple: peak volts}, over whole fs periods."""
+    time = np.arange(round(periods * 256)) * (1 / (256 * fs))
+    signal = np.zeros_like(time)
+    for multiple, amplitude in levels.items():
+        signal += amplitude * np.cos(2 * np.pi * multiple * fs * time + 0.3 * multiple)
+    return time, signal, time[-1] + (time[1] - time[0])
+
+
+def test_line_known_level():
+    # 10 mV peak across 50 Ohm is 1 uW, -30 dBm
+    time, signal, stop = line_run({8: 0.01})
+    assert spectra.line_power_dbm(time, signal, 8 * LINE_FS, 0.0, stop) == pytest.approx(-30.0, abs=0.01)
+    doubled = spectra.line_power_dbm(time, 2 * signal, 8 * LINE_FS, 0.0, stop)
+    assert doubled == pytest.approx(-30.0 + 20 * math.log10(2), abs=0.01)
+
+
+def test_worst_lines_split_at_one_gigahertz():
+    # At 400 MHz, fs and 2 fs lie below 1 GHz and 3 fs to 16 fs above
+    time, signal, stop = line_run({1: 1e-4, 2: 3e-4, 3: 2e-3, 8: 0.01, 16: 5e-3})
+    (below, below_hz), (above, above_hz) = spectra.worst_lines_dbm(time, signal, LINE_FS, 0.0, stop)
+    assert below == pytest.approx(spectra.output_power_dbm(3e-4), abs=0.01)
+    assert below_hz == pytest.approx(2 * LINE_FS)
+    assert above == pytest.approx(-30.0, abs=0.01)
+    assert above_hz == pytest.approx(8 * LINE_FS)
+
+
+@pytest.mark.parametrize("levels, worst_below, worst_above", [
+    pytest.param({1: 2e-3, 2: 1e-3, 8: 4e-3, 16: 1e-3}, (1, 2e-3), (8, 4e-3), id="first_larger"),
+    pytest.param({1: 1e-3, 2: 2e-3, 8: 1e-3, 16: 4e-3}, (2, 2e-3), (16, 4e-3), id="second_larger"),
+])
+def test_worst_line_either_order(levels, worst_below, worst_above):
+    time, signal, stop = line_run(levels)
+    below, above = spectra.worst_lines_dbm(time, signal, LINE_FS, 0.0, stop)
+    assert below[1] == pytest.approx(worst_below[0] * LINE_FS)
+    assert below[0] == pytest.approx(spectra.output_power_dbm(worst_below[1]), abs=0.01)
+    assert above[1] == pytest.approx(worst_above[0] * LINE_FS)
+    assert above[0] == pytest.approx(spectra.output_power_dbm(worst_above[1]), abs=0.01)
+
+
+def test_lowest_fs_bands():
+    # At 100 MHz the multiples 1 to 9 lie below 1 GHz, 10 to 16 above, over two fs periods
+    time, signal, stop = line_run({9: 2e-3, 10: 1e-3, 16: 3e-3}, fs=1e8, periods=2)
+    (below, below_hz), (above, above_hz) = spectra.worst_lines_dbm(time, signal, 1e8, 0.0, stop)
+    assert below_hz == pytest.approx(9e8)
+    assert above_hz == pytest.approx(1.6e9)
+    assert below == pytest.approx(spectra.output_power_dbm(2e-3), abs=0.01)
+
+
+def test_lines_bad_input_fails():
+    time, signal, stop = line_run({8: 0.01})
+    with pytest.raises(ValueError, match="zero everywhere"):
+        spectra.worst_lines_dbm(time, np.zeros_like(signal), LINE_FS, 0.0, stop)
+    with pytest.raises(ValueError, match="not a whole number"):
+        spectra.worst_lines_dbm(time, signal, LINE_FS, 0.0, stop - 100 * LINE_STEP)
+    with pytest.raises(ValueError, match="not positive"):
+        spectra.worst_lines_dbm(time, signal, 0.0, 0.0, stop)
+    with pytest.raises(ValueError, match="no multiple"):
+        spectra.worst_lines_dbm(time, signal, LINE_FS, 0.0, stop, harmonics=2)
+    with pytest.raises(ValueError, match="outside the data"):
+        spectra.worst_lines_dbm(time, signal, LINE_FS, 0.0, 2 * stop)
+
+
+def test_peak_to_peak_known_answer():
+    # A 20 mV spike on an uneven grid, and a slow 6 mV sag outside the window
+    time = np.array([0.0, 1e-9, 1.01e-9, 1.02e-9, 1.05e-9, 2e-9, 3e-9, 4e-9])
+    signal = np.array([1.2, 1.2, 1.19, 1.21, 1.2, 1.2, 1.2, 1.194])
+    assert spectra.peak_to_peak(time, signal, 0.5e-9, 3e-9) == pytest.approx(0.02, abs=1e-12)
+    assert spectra.peak_to_peak(time, signal, 0.0, 4e-9) == pytest.approx(0.02, abs=1e-12)
+    assert spectra.peak_to_peak(time, -signal, 0.5e-9, 3e-9) == pytest.approx(0.02, abs=1e-12)
+
+
+def test_peak_to_peak_bad_input_fails():
+    time = np.arange(10) * 1e-9
+    with pytest.raises(ValueError, match="outside the data"):
+        spectra.peak_to_peak(time, time, 0.0, 20e-9)
+    with pytest.raises(ValueError, match="empty"):
+        spectra.peak_to_peak(time, time, 5e-9, 5e-9)
+    with pytest.raises(ValueError, match="not on the time column"):
+        spectra.peak_to_peak(time, time[:5], 0.0, 5e-9)
+    with pytest.raises(ValueError, match="fewer than two"):
+        spectra.peak_to_peak(time, time, 2.2e-9, 2.8e-9)
+
+
+def test_supply_file_garbled_fails(tmp_path):
+    # The on-die supply is written on ngspice's own uneven time points
+    path = tmp_path / "notch_supply.txt"
+    path.write_text(" time v(vdd_die) v(vss_die)\n 0 1.2 0\n 1e-12 1.19 0.01\n 5e-12 1.2 0\n")
+    data = spectra.read_wrdata(path, ("v(vdd_die)", "v(vss_die)"), uniform=False)
+    assert data["time"].size == 3
+    path.write_text(" time v(vdd_die)\n 0 1.2\n 1e-12 1.19\n 5e-12 1.2\n")
+    with pytest.raises(ValueError, match="notch_supply.txt: no column v\\(vss_die\\)"):
+        spectra.read_wrdata(path, ("v(vdd_die)", "v(vss_die)"), uniform=False)

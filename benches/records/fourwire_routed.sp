@@ -6,8 +6,14 @@ Four-wire switch resistance in test mode, routed controller
 .param second={first + 7*short + long}
 .param tstop={second + 7*short + 5n}
 
-* supply
+* supply through the package
+* Bond wire and pin on VDD, and a down-bonded VSS to the board ground that the tester and the
+* port terminations share. These R and L elements are the package model, not devices.
 VVDD vdd 0 {vdd}
+LPKGVDD vdd vdd_bond 1n
+RPKGVDD vdd_bond vdd_die 0.1
+LPKGVSS vss_die vss_bond 0.3n
+RPKGVSS vss_bond 0 0.05
 
 * tester drivers, 50 Ohm with 0.5 ns edges
 VRESET reset_drive 0 pwl(0 0 2n 0 2.5n {vdd})
@@ -51,7 +57,7 @@ RTERMIN rfin_board 0 50
 CBOARDOUT rfout rfout_board 1n
 RTERMOUT rfout_board 0 50
 
-XDUT vdd 0 rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch_routed
+XDUT vdd_die vss_die rfin rfout clk reset_n test strobe force_p force_n sense_p sense_n stopnotch_routed
 
 * Trapezoidal integration with trtol=1: with Gear, as in the CI deck, this top stopped with
 * 'timestep too small' at a strobe of the S2 group at fast_hot and slow_hot, and trapezoidal
