@@ -10,6 +10,8 @@ from measure import spectra  # noqa: E402
 
 OFFSET = 60e6
 SAMPLES_PER_PERIOD = 256
+# the deck's step limit
+MAX_STEP = 50e-12
 
 
 def deck_value(folder, name):
@@ -88,8 +90,12 @@ def figures(run, fs, tone_start, settle, vdd):
 def supply_bounce_mv(path, start):
     """Peak-to-peak on-die supply, v(vdd_die) - v(vss_die), from start to the end of the run."""
     supply = spectra.read_wrdata(path, ("v(vdd_die)", "v(vss_die)"), uniform=False)
-    return 1e3 * spectra.peak_to_peak(supply["time"], supply["v(vdd_die)"] - supply["v(vss_die)"],
-                                      start, supply["time"][-1])
+    time = supply["time"]
+
+    # ngspice saves from its first time point after the start, which lies within one step of it
+    if time[0] - start > MAX_STEP:
+        raise ValueError(f"{path}: the record starts at {time[0]:g} s, after {start:g} s")
+    return 1e3 * spectra.peak_to_peak(time, supply["v(vdd_die)"] - supply["v(vss_die)"], max(start, time[0]), time[-1])
 
 
 def main():

@@ -153,6 +153,16 @@ def test_supply_bounce_known_answer(tmp_path):
     assert notch_post.supply_bounce_mv(path, 70e-9) == pytest.approx(40.0, abs=1e-6)
 
 
+def test_supply_bounce_late_record(tmp_path):
+    # ngspice saves from its first point after the start: within a step it counts, later it fails
+    path = tmp_path / "notch_supply.txt"
+    rows = [(70.03e-9, 1.2, 0.0), (80e-9, 1.17, 0.01), (90e-9, 1.2, 0.0)]
+    path.write_text(" time v(vdd_die) v(vss_die)\n" + "".join(f" {a:.6e} {b} {c}\n" for a, b, c in rows))
+    assert notch_post.supply_bounce_mv(path, 70e-9) == pytest.approx(40.0, abs=1e-6)
+    with pytest.raises(ValueError, match="notch_supply.txt: the record starts"):
+        notch_post.supply_bounce_mv(path, 69e-9)
+
+
 def test_supply_bounce_missing_fails(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         notch_post.supply_bounce_mv(tmp_path / "notch_supply.txt", 70e-9)
