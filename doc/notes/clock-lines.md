@@ -11,12 +11,14 @@ Each run is `signoff sim signoff/stopnotch.toml notch --corner C --at fs=F --sam
 | Corner, fs | RFIN below 1 GHz | RFIN above 1 GHz | RFOUT below 1 GHz | RFOUT above 1 GHz | Board attenuation, below / above |
 |---|---|---|---|---|---|
 | tt, 100 MHz | -52.9 dBm at 0.8 GHz | -43.2 dBm at 1.6 GHz | -52.9 dBm | -43.2 dBm | 4.1 / 3.8 dB |
+| slow_cold, 100 MHz | -45.6 dBm at 0.8 GHz | -41.7 dBm at 1.6 GHz | -45.6 dBm | -41.7 dBm | 11.4 / 5.3 dB |
+| fast_hot, 100 MHz | -65.4 dBm at 0.8 GHz | -46.7 dBm at 1.6 GHz | -64.9 dBm | -46.8 dBm | - / 0.3 dB |
 | tt, 400 MHz | -71.5 dBm at 0.8 GHz | -27.0 dBm at 6.4 GHz | -70.4 dBm | -27.0 dBm | - / 20.0 dB |
 | slow_hot, 400 MHz | -75.2 dBm at 0.8 GHz | -25.3 dBm at 6.4 GHz | -73.6 dBm | -25.3 dBm | - / 21.7 dB |
 | fast_hot, 450 MHz | -62.4 dBm at 0.9 GHz | -30.5 dBm at 7.2 GHz | -62.1 dBm | -30.6 dBm | - / 16.5 dB |
 
-At 400 MHz the 8·fs line (3.2 GHz) reads -28.0 dBm at tt and the 16·fs line -27.0 dBm at both ports. The lines at fs to 7·fs lie between -65 and -81 dBm without mismatch. At 100 MHz the 8·fs line falls below 1 GHz and sets that band's figure.
+At 400 MHz the 8·fs line (3.2 GHz) reads -28.0 dBm at tt and the 16·fs line -27.0 dBm at both ports. Without mismatch the lines at fs to 7·fs lie between -65 and -83 dBm at tt and slow_hot, but at fast_hot and 450 MHz the lines at 3·fs to 5·fs reach -58.4 to -60.6 dBm, so the paths are not exactly alike there even without mismatch. At 100 MHz the 8·fs line falls below 1 GHz and sets that band's figure.
 
 ## Why the stretch rows are missed
 
-A charge released and one taken up Δt apart give a line that scales as sin(π·f·Δt). With the non-overlap gap that the notch needs (about 35 ps at tt and more at the slow corners), the lines above 1 GHz stay 16 to 22 dB over the limit at 400 and 450 MHz, and the 8·fs line at 100 MHz lands 4 dB over the limit below 1 GHz. The package and the decoupling do not change this, because the lines are the ports' own share of the exchange. The differential version, where these lines are common mode, is the fix, and until then the datasheet must state the board attenuation from the table above. The mismatch samples at 400 MHz were not run here.
+A charge released and one taken up Δt apart give a line that scales as sin(π·f·Δt). With the non-overlap gap that the notch needs (about 35 ps at tt and more at the slow corners), the lines above 1 GHz stay 16 to 22 dB over the limit at 400 and 450 MHz, and at 100 MHz the 8·fs line lands 4.1 dB (tt) to 11.4 dB (slow_cold) over the limit below 1 GHz and the 16·fs line 0.3 to 5.3 dB over it above. The largest attenuation that the board must add is therefore 11.4 dB below 1 GHz (slow_cold, 100 MHz) and 21.7 dB above (slow_hot, 400 MHz) among the runs made here. The package and the decoupling do not change this, because the lines are the ports' own share of the exchange. The differential version, where these lines are common mode, is the fix, and until then the datasheet must state the board attenuation from the table above. The mismatch samples at 400 MHz, tt at 450 MHz, slow_cold at 400 and 450 MHz, slow_hot at 100 and 450 MHz and fast_hot at 400 MHz were not run here.

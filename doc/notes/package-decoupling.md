@@ -41,7 +41,8 @@ The notch bench prints `supply_bounce_mv`, the on-die VDD less VSS at the driver
 | tt, 100 MHz | 37.4 mV | 63 mV |
 | tt, 400 MHz | 18.2 mV | 104 mV |
 | slow_hot, 400 MHz | 14.2 mV | 63 mV |
-| fast_hot, 100 MHz | 51.5 mV | not read |
+| slow_cold, 100 MHz | 27.0 mV | not read |
+| fast_hot, 100 MHz | 51.5 mV | 59 mV |
 | fast_hot, 450 MHz | 28.6 mV | 81 mV |
 
 Each run is `signoff sim signoff/stopnotch.toml notch --corner C --at fs=F --samples 0`. The worst case is the lowest fs at fast_hot, where the 8·fs current at 0.8 GHz meets the damped peak (5 to 5.3 Ω there), so that row has 8.5 mV of margin. The other corners and fs of the row were not run here. Without decoupling the same package gave 243 mV (tt) and 310 mV (fast_hot) of on-chip swing at 400 MHz.
