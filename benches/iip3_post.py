@@ -1,13 +1,11 @@
 """Two-tone figures from benches/iip3.sp."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import spectra  # noqa: E402
+from measure import post, spectra  # noqa: E402
 from benches.notch_post import SAMPLES_PER_PERIOD, bench_fs  # noqa: E402
-
 
 
 def figures(run, fs):
@@ -34,16 +32,11 @@ def figures(run, fs):
     }
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    print(f"iip3_post: reading the run in {folder}", file=sys.stderr)
-    run = spectra.read_wrdata(folder / "iip3.txt")
-    for name, value in figures(run, bench_fs(folder)).items():
-        print(f"{name} = {value:.4f}")
+def measure(folder):
+    post.corner_supply()
+    run = spectra.read_wrdata(folder / "iip3.txt", ("v(src)", "v(out)"))
+    return figures(run, bench_fs(folder))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"iip3_post: {error}")
+    sys.exit(post.main("iip3_post", measure))

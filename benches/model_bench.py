@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import blocks, spectra  # noqa: E402
+from measure import blocks, post, spectra  # noqa: E402
 import notch_post  # noqa: E402
 from model import FilterParameters, figures, noise  # noqa: E402
 
@@ -152,7 +152,7 @@ def main():
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = post.corner_supply()
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
     if not kelvin > 200:
         raise RuntimeError("SIGNOFF_TEMP must give the corner's temperature in C")
@@ -178,7 +178,7 @@ def main():
 
     # Whole filter on transistors, the notch bench's own deck
     run, text = simulate("filter", ROOT / "benches" / "notch.sp", folder, header, netlist, {"fs": fs})
-    measured = notch_post.figures(spectra.read_wrdata(run / "notch.txt"), notch_post.bench_fs(run),
+    measured = notch_post.figures(spectra.read_wrdata(run / "notch.txt", notch_post.COLUMNS), notch_post.bench_fs(run),
                                   notch_post.deck_value(run, "tone_start_s"), notch_post.deck_value(run, "settle_s"), vdd)
     depth = -measured["notch_s21_db"]
     print(f"filter_depth_db = {depth:.4f}")

@@ -1,12 +1,11 @@
 """Notch bench figures from benches/notch.sp."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import spectra  # noqa: E402
+from measure import post, spectra  # noqa: E402
 
 OFFSET = 60e6
 SAMPLES_PER_PERIOD = 256
@@ -98,24 +97,20 @@ def supply_bounce_mv(path, start):
     return 1e3 * spectra.peak_to_peak(time, supply["v(vdd_die)"] - supply["v(vss_die)"], max(start, time[0]), time[-1])
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise ValueError("SIGNOFF_VDD is not set")
-    print(f"notch_post: reading the run in {folder}", file=sys.stderr)
-    run = spectra.read_wrdata(folder / "notch.txt")
+# Columns that the deck writes
+COLUMNS = ("v(src)", "v(pin)", "v(out)", "i(vdd)")
+
+
+def measure(folder):
+    vdd = post.corner_supply()
+    run = spectra.read_wrdata(folder / "notch.txt", COLUMNS)
     results = figures(run, bench_fs(folder), deck_value(folder, "tone_start_s"), deck_value(folder, "settle_s"), vdd)
 
     # Take the bounce over the whole saved span, from 70 ns after the clock starts to the end,
     # so the tone-off window and the tone window both count.
     results["supply_bounce_mv"] = supply_bounce_mv(folder / "notch_supply.txt", deck_value(folder, "feedthrough_start_s"))
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if name.endswith("_hz") else f"{name} = {value:.4f}")
+    return results
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except ValueError as error:
-        sys.exit(f"notch_post: {error}")
+    sys.exit(post.main("notch_post", measure))

@@ -1,11 +1,10 @@
 """Phase errors from the run of benches/startup.sp."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import phases  # noqa: E402
+from measure import phases, post  # noqa: E402
 
 DATA = "startup_phases.txt"
 SELECTS = "startup_selects.txt"
@@ -31,34 +30,20 @@ def test_mode_checks(selects, supply):
     return [(rises[0] + offset, column, expected) for offset, column, expected in TEST_MODE_CHECKS]
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        table = phases.read_table(Path(folder, DATA))
-        errors, report = phases.phase_errors(table)
-        delay = phases.clock_to_phase(table)
-        selects = phases.read_select_table(Path(folder, SELECTS))
-        supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not supply > 0:
-            raise phases.PhaseError("SIGNOFF_VDD is not set")
-        failed = phases.level_errors(selects, test_mode_checks(selects, supply), supply)
-    except phases.PhaseError as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
+def measure(folder):
+    table = phases.read_table(folder / DATA)
+    errors, report = phases.phase_errors(table)
+    delay = phases.clock_to_phase(table)
+    selects = phases.read_select_table(folder / SELECTS)
+    supply = post.corner_supply()
+    failed = phases.level_errors(selects, test_mode_checks(selects, supply), supply)
 
-    # Report each window, then the figure
-    for start, counted, found in report:
-        print(f"start at {start * 1e9:.3f} ns: {counted} periods counted, {found} with errors")
-    for instant, column, expected, volts in failed:
-        print(f"test mode: {column} at {instant * 1e9:.1f} ns reads {volts:.3f} V, expected {'high' if expected else 'low'}")
-    print(f"phase_errors = {errors}")
-    print(f"test_mode_errors = {len(failed)}")
-    print(f"clock_to_phase_ps = {delay * 1e12:.2f}")
-    return 0
+    # Report each window and each failed level, then the figures
+    lines = [f"start at {start * 1e9:.3f} ns: {counted} periods counted, {found} with errors" for start, counted, found in report]
+    lines += [f"test mode: {column} at {instant * 1e9:.1f} ns reads {volts:.3f} V, expected {'high' if expected else 'low'}"
+              for instant, column, expected, volts in failed]
+    return {"phase_errors": errors, "test_mode_errors": len(failed), "clock_to_phase_ps": delay * 1e12}, lines
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.main("startup_post", measure))

@@ -198,3 +198,58 @@ def test_iip3_known_answer():
     amplitude = np.sqrt(4 / (3 * cubic))
     expected = 10 * np.log10(amplitude ** 2 / (2 * 50) / 1e-3)
     assert result["iip3_dbm"] == pytest.approx(expected, abs=0.2)
+
+
+def write_run(folder, run, columns=None):
+    """A notch run folder as the deck leaves it: the table, the supply record and the echoed values."""
+    names = columns or list(run)
+    table = np.column_stack([run[name] for name in names])
+    np.savetxt(folder / "notch.txt", table, header=" ".join(names), comments="", fmt="%.10e")
+    (folder / "notch_supply.txt").write_text(" time v(vdd_die) v(vss_die)\n 7e-08 1.2 0\n 3e-07 1.19 0.005\n")
+    (folder / "run.log").write_text(f"fs_hz = {FS}\nfeedthrough_start_s = {FEEDTHROUGH_START}\n"
+                                    f"tone_start_s = {TONE_START}\nsettle_s = {SETTLE}\n")
+
+
+def test_notch_post_reads_a_run_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    run, _ = notch_run(10 ** (-1 / 20), 10 ** (-25 / 20), 10 ** (-2 / 20))
+    write_run(tmp_path, run)
+    assert notch_post.post.main("notch_post", notch_post.measure, [str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "rejection_db = 23.0000" in out and "supply_bounce_mv = 15.0000" in out
+
+
+def test_notch_post_refuses_swapped_nodes(tmp_path, monkeypatch, capsys):
+    # v(pin) and v(out) swapped: the filter would read as a gain
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    run, _ = notch_run(10 ** (-1 / 20), 10 ** (-25 / 20), 10 ** (-2 / 20), s11=(0.5, 0.6))
+    run["v(pin)"], run["v(out)"] = run["v(out)"], run["v(pin)"]
+    write_run(tmp_path, run)
+    assert notch_post.post.main("notch_post", notch_post.measure, [str(tmp_path)]) == 1
+    assert "above 1, which a passive filter cannot give" in capsys.readouterr().err
+
+
+def test_notch_post_refuses_a_supply_outside_the_corners(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "12")
+    run, _ = notch_run(10 ** (-1 / 20), 10 ** (-25 / 20), 10 ** (-2 / 20))
+    write_run(tmp_path, run)
+    assert notch_post.post.main("notch_post", notch_post.measure, [str(tmp_path)]) == 1
+    assert "SIGNOFF_VDD = 12 V lies outside" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("dropped", ["v(out)", "i(vdd)"])
+def test_notch_post_names_a_missing_column(tmp_path, monkeypatch, capsys, dropped):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    run, _ = notch_run(10 ** (-1 / 20), 10 ** (-25 / 20), 10 ** (-2 / 20))
+    write_run(tmp_path, run, [name for name in run if name != dropped])
+    assert notch_post.post.main("notch_post", notch_post.measure, [str(tmp_path)]) == 1
+    assert f"notch.txt: no column {dropped}" in capsys.readouterr().err
+
+
+def test_notch_post_names_a_binary_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    run, _ = notch_run(10 ** (-1 / 20), 10 ** (-25 / 20), 10 ** (-2 / 20))
+    write_run(tmp_path, run)
+    (tmp_path / "notch.txt").write_bytes(bytes(range(256)) * 8)
+    assert notch_post.post.main("notch_post", notch_post.measure, [str(tmp_path)]) == 1
+    assert "notch.txt: not a text file" in capsys.readouterr().err
