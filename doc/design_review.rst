@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of stopnotch was reviewed before design work by reading and hand calculation against the specification, looking for concrete failing cases in ordinary operation, at the limits of the ranges and across mode changes, and in the budgets. The findings below were accepted and the plan was changed as each fix says. A second reading of the plan against the specification found the case listed as V1, and a review of the first cut's netlists and of the waveforms of a clean-clone CI run found V2 to V7. This table keeps the result and names the test or run that covers each finding. Where the part that covers a finding is not built yet, the finding is open and is listed on the pending list (``signoff/pending``) under the key given.
+The plan of stopnotch was reviewed before design work by reading and hand calculation against the specification, looking for concrete failing cases in ordinary operation, at the limits of the ranges and across mode changes, and in the budgets. The findings below were accepted and the plan was changed as each fix says. A second reading of the plan against the specification found the case listed as V1, a review of the first cut's netlists and of the waveforms of a clean-clone CI run found V2 to V7, and a review of the drawn core, the model and the datasheet, with short runs through a package model and a fresh-clone trial, found W1 to W10. This table keeps the result and names the test or run that covers each finding. Where the part that covers a finding is not built yet, the finding is open and is listed on the pending list (``signoff/pending``) under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - With 1.0 pF on each port, S11 at 510 MHz (fs = 450 MHz) is about -8.3 dB after extraction, at the limit.
      - serious
      - At most 0.8 pF per port including the conducting path's plates, narrower switches, C up to 20 pF if needed.
-     - ``port_capacitance`` on the extracted core (design note on the extracted port capacitance) and ``notch`` at 450 MHz at every corner on the extracted core (row input_match). The port capacitance is 1.23 and 1.29 pF drawn, over its budget (``budget_port_capacitance``), and S11 misses its -10 dB target at slow_hot (``budget_input_match``).
+     - ``port_capacitance`` on the extracted core (design note on the extracted port capacitance) and ``notch`` at 450 MHz at every corner on the extracted core (row input_match). The port capacitance is 1.292 and 1.291 pF on the common-centroid core, over the 0.8 pF plan figure (``budget_port_capacitance``) and within the architecture's 1.3 pF, and S11 misses its -10 dB target at the worst corner (``budget_input_match``).
    * - R4
      - A TSPC hop with the driver's NAND on Q takes 210 to 240 ps at slow_hot, against a 278 ps period at 3.6 GHz, and a start-load gate in the Q7 to D0 hop would exceed it.
      - serious
@@ -51,7 +51,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - A Metal5 port bus inside the four-wire loop adds up to 3.3 Ohm along the spine, which a capacitance-only extraction hides.
      - serious
      - A sense pair at each switch's own terminals, buses and plates on top metal, at most 0.5 Ohm per path.
-     - The layout script's resistance table (0.482 to 0.492 Ohm a path, README), ``fourwire`` on the extracted core (row switch_match) and ``core_fourwire`` on the drawn core alone (row core_switch_match).
+     - The layout script's resistance table (0.972 to 0.987 Ohm a path with the common-centroid joins, against the later 1.0 Ohm budget), ``fourwire`` on the extracted core (row switch_match) and ``core_fourwire`` on the drawn core alone (row core_switch_match).
    * - R9
      - With the selects registered on STROBE, dropping TEST at index 15 leaves one path held and the force pins attached, and a binary index glitches other plates onto the force pin.
      - moderate
@@ -97,3 +97,53 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - minor
      - The comment now gives 66 Ohm and says that the two 6 kOhm feeds dominate.
      - Read in ``spice/bias.spice``.
+   * - W1
+     - Every tone off, RFIN and RFOUT carry -29 dBm at 8·fs and -28 dBm at 16·fs (tt, 400 MHz), 18 dB over the receiver spurious limit of short-range devices, and nothing measured them.
+     - serious
+     - The notch bench reads the worst line at each port below 1 GHz and from 1 GHz to 16·fs from its tone-off window, at every corner, fs and mismatch sample of the notch rows. The single-ended exchange of channel charge cannot cancel without the overlap that the notch forbids, so the lines are stretch targets, the datasheet states the board attenuation they need, and the differential version is the fix.
+     - Stretch rows clock_lines_* (-57 dBm below 1 GHz, -47 dBm above) and the datasheet's clock-line tables, from the CI run (design note on the clock lines). Missed and listed (``clock_lines``).
+   * - W2
+     - The 4.5% power margin at tt rested on a counter clock tree with no wiring, and the counter took 3.5 mW against its 2 mW share.
+     - serious
+     - Wire estimates on CK, both retimer clocks and the synchroniser clock, and a counter rebuilt to 245 transistors with the start and recovery devices in stage 0 only, a shared evaluation foot and one QB inverter a stage.
+     - Rows power_target_400 (8 mW) and power_target_450 (9 mW) at tt, the stretch row power_every_corner and the datasheet's power table, the power-by-block record (``records/counter_power.md``), ``phase_window`` and ``counter_hop`` at every corner at 3.6 GHz. The counter and the whole filter miss their targets and are listed (``budget_power``).
+   * - W3
+     - No decoupling and an ideal supply, though the counter and drivers draw 22.6 mA spikes at 0.68 A/ns (tt), which through 1 nH swing the die's supply by 243 mV.
+     - serious
+     - A decoupling block (``spice/decap.spice``) of 39 pF plus two 23.4 pF sections behind 10.2 Ohm rppd, which damps the package resonance, and the architecture's package model in every whole-filter bench. The startup bench ramps the supply over 20 ns.
+     - Row supply_bounce (60 mV at every fs and corner of the notch rows), every locked row through the package, the ``supply_impedance`` record (peak 11.1 Ohm at 0.50 GHz at tt) and the design note on the decoupling.
+   * - W4
+     - The model read the idle plates' leakage through FORCE_P, which also reaches the other 15 plates' off force gates, so it carried about twice the leakage, and put it to ground.
+     - serious
+     - The switch block run holds the eight plates of a side together on FORCE_P and reads that side's port current on FORCE_N, so the reading is the plate's own switch, and the model connects the leakage from plate to port.
+     - ``model_blocks`` and ``model`` (row model_agreement), the model test of leakage from plate to port, and the record at 100 and 450 MHz (``make model-agreement``).
+   * - W5
+     - The datasheet's rejection against fs and the fs ranges to avoid came from the 400 MHz parameters scaled to other fs, which misses by up to 4.4 dB, and the model left out the board capacitors and the bias feeds and held the switches at 290 K.
+     - serious
+     - The board capacitors and the feeds (read from the capacitance block run) are in the model, the switch noise is taken at the corner's temperature, and every curve and fs range comes from a model built from block runs at its own fs (``make model-records``). A scaled model is marked and refused by the plots and the fs ranges.
+     - Row model_agreement, the record at 100 and 450 MHz at every corner, the model tests of the board parts and of the refusal of a scaled model.
+   * - W6
+     - The clean-clone run took 286 CPU minutes (266 of analysis), about 140 minutes on a 2-core machine.
+     - serious
+     - A counter of 245 transistors, the circuit fault aimed at one nominal four-wire run a corner (row switch_match_nominal), KLU in every simulation.
+     - The README's CPU table from the named clean-clone run. Still over the 150 CPU minute budget and listed (``budget_cpu_minutes``).
+   * - W7
+     - On a fresh clone ``make typical`` stopped for want of the extracted core, the system Python lacked the packages, and the README named neither FLOW_HOME nor OpenROAD.
+     - serious
+     - ``make typical`` and ``make test`` build the environment, the layout, the extraction and the RTL themselves, ``make typical`` judges its own typical rows (``records/typical.toml``), and the README opens its use with the two commands, their times and every tool and variable.
+     - The fresh clone with an empty HOME that ``.ci/run`` runs in, and ``make typical`` run on a fresh build tree.
+   * - W8
+     - The notch post script accepted a gain from swapped nodes, a supply of 12 V and a binary table without naming the file, and a missing column or PDK_ROOT gave a traceback.
+     - moderate
+     - |S21| and |S11| above 1 and a supply outside the corners' range are refused, every post script goes through one entry point that names the file, and the layout scripts and make name the kit plainly.
+     - The measurement tests in ``tests/test_bench_figures.py``, ``tests/test_spectra.py``, ``tests/test_post.py`` and ``tests/test_kit_errors.py``.
+   * - W9
+     - The datasheet gave the tt noise figure as the worst, labelled schematic figures as extracted, named no run for several figures and lacked what an integrator needs.
+     - moderate
+     - The result tables are written by ``doc/results.py`` from a named run's values, with the kind that signoff gives, and the datasheet adds the corners, port capacitance, clock lines, area, clock input, power against fs and corner, the package model and Touchstone files of the model.
+     - ``doc/results.py`` on the named CI run, and its tests.
+   * - W10
+     - The capacitor array was not common-centroid.
+     - serious
+     - Path k's upper pair in column k and its lower pair in column 7 - k, each switch and mux tile whole in its column, the plates of a path's two columns joined on TopMetal2.
+     - DRC, LVS and core_switch_match (``signoff/notch_core.toml``), the layout script's resistance table (0.972 to 0.987 Ohm a path) and plate table (within 4.4 and 6.6%), ``port_capacitance`` (1.292 and 1.291 pF) and every row of ``signoff/stopnotch.toml`` on the new core (design note on the common-centroid core).
