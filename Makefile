@@ -155,6 +155,16 @@ RUN ?= build/signoff/stopnotch
 plots: venv
 	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) doc/plots.py $(RUN) $(MODEL_RECORD_RUNS)/spec/model_blocks
 
+# IIP3 at fs = 100 MHz, where the specification's tones put the product at 2 fs, on the second
+# notch, beside a plan with tones at fs + 60 and fs + 70 MHz whose product (fs + 80 MHz) avoids it
+IIP3_100_RUNS := build/signoff/iip3-100
+
+.PHONY: iip3-100
+iip3-100: check-kit venv rtl extracted
+	signoff sim $(CONFIG) iip3 --corner tt,slow_cold --at fs=1e8 --samples 0 -j $(RECORD_JOBS) --out $(IIP3_100_RUNS)/specified; \
+	signoff sim $(CONFIG) iip3 --corner tt,slow_cold --at fs=1e8,high_offset=7e7,window=1e-7 --samples 0 -j $(RECORD_JOBS) --out $(IIP3_100_RUNS)/avoiding; \
+	grep -H "iip3_dbm\|product_out_dbm" $(IIP3_100_RUNS)/*/spec/iip3/*/post.log
+
 # Result tables of the README and the datasheet from a signoff run of stopnotch
 NAME ?= the signoff run in $(RUN)
 

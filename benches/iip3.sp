@@ -8,6 +8,11 @@
 * multiple of 20 MHz (400 MHz), else 100 ns (450 MHz).
 .param settle=40n
 .param window={abs(fs/20e6 - floor(fs/20e6 + 0.5)) < 1e-6 ? 50n : 100n}
+* tone offsets from fs; the product 2 f2 - f1 lies at fs + 100 MHz
+.param low_offset=60e6
+.param high_offset=80e6
+.csparam low_offset_value={low_offset}
+.csparam high_offset_value={high_offset}
 .csparam tstop_value={settle + window}
 .csparam settle_value={settle}
 .csparam fs_value={fs}
@@ -37,8 +42,8 @@ RCLK clk_src clk 50
 
 * two tones in series
 * The amplitude is written out in each source, so a tone_dbm set after the deck's own takes effect.
-VLOW src_low 0 dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} {fs+60e6})
-VHIGH src src_low dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} {fs+80e6})
+VLOW src_low 0 dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} {fs+low_offset})
+VHIGH src src_low dc 0 sin(0 {sqrt(0.4*pwr(10, tone_dbm/10))} {fs+high_offset})
 RSOURCE src pin 50
 * board coupling and 50 Ohm load
 CBOARDIN pin rfin 1n
@@ -65,6 +70,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata iip3.txt v(src) v(out)
 echo "fs_hz = $&fs_value"
+echo "low_offset_hz = $&low_offset_value"
+echo "high_offset_hz = $&high_offset_value"
 * analysis CPU time for the bench table
 rusage time traniter tranpoints
 .endc

@@ -5,15 +5,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import post, spectra  # noqa: E402
-from benches.notch_post import SAMPLES_PER_PERIOD, bench_fs  # noqa: E402
+from benches.notch_post import SAMPLES_PER_PERIOD, bench_fs, deck_value  # noqa: E402
 
 
-def figures(run, fs):
-    """IIP3 from the tones at fs + 60 and fs + 80 MHz and the product at fs + 100 MHz,
+def figures(run, fs, low_offset=60e6, high_offset=80e6):
+    """IIP3 from the tones at fs + low_offset and fs + high_offset and the product 2 f2 - f1,
     over the longest window of whole periods that the run holds."""
     run = spectra.regrid(run, 1 / (SAMPLES_PER_PERIOD * fs))
     time = run["time"]
-    low, high, product = fs + 60e6, fs + 80e6, fs + 100e6
+    if not 0 < low_offset < high_offset:
+        raise ValueError(f"tone offsets {low_offset:g} and {high_offset:g} Hz are not increasing and positive")
+    low, high = fs + low_offset, fs + high_offset
+    product = 2 * high - low
     start, stop = spectra.window([fs, low, high, product, SAMPLES_PER_PERIOD * fs], time[0], time[-1])
 
     def tone(node, frequency):
@@ -35,7 +38,7 @@ def figures(run, fs):
 def measure(folder):
     post.corner_supply()
     run = spectra.read_wrdata(folder / "iip3.txt", ("v(src)", "v(out)"))
-    return figures(run, bench_fs(folder))
+    return figures(run, bench_fs(folder), deck_value(folder, "low_offset_hz"), deck_value(folder, "high_offset_hz"))
 
 
 if __name__ == "__main__":

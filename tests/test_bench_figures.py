@@ -253,3 +253,17 @@ def test_notch_post_names_a_binary_table(tmp_path, monkeypatch, capsys):
     (tmp_path / "notch.txt").write_bytes(bytes(range(256)) * 8)
     assert notch_post.post.main("notch_post", notch_post.measure, [str(tmp_path)]) == 1
     assert "notch.txt: not a text file" in capsys.readouterr().err
+
+
+def test_iip3_with_other_offsets_reads_its_own_product():
+    # tones at fs + 60 and fs + 70 MHz put the product at fs + 80 MHz, off the 2 fs notch at 100 MHz
+    fs = 1e8
+    gain, cubic = 0.8, 2.0
+    time = 40e-9 + np.arange(int(200e-9 * 256 * fs) + 1) / (256 * fs)
+    port = 0.1 * (np.cos(2 * np.pi * (fs + 6e7) * time) + np.cos(2 * np.pi * (fs + 7e7) * time))
+    out = gain * (port - cubic * port ** 3)
+    result = iip3_post.figures({"time": time, "v(src)": 2 * port, "v(out)": out}, fs, 6e7, 7e7)
+    expected = 10 * np.log10(4 / (3 * cubic) / (2 * 50) / 1e-3)
+    assert result["iip3_dbm"] == pytest.approx(expected, abs=0.2)
+    with pytest.raises(ValueError, match="not increasing"):
+        iip3_post.figures({"time": time, "v(src)": 2 * port, "v(out)": out}, fs, 7e7, 6e7)
