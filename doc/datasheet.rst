@@ -20,7 +20,7 @@ Pins
      - 50 Ohm ports, AC-coupled off chip (1 nF in every bench), DC level 0.075·VDD set on chip
    * - CLK
      - input
-     - CMOS clock at 8·fs, 0.8 to 3.6 GHz
+     - CMOS clock at 8·fs, 0.8 to 3.6 GHz, 0 to VDD with 50 % duty and edges of about 30 ps
    * - RESET_N
      - input
      - asynchronous reset, active low
@@ -34,7 +34,36 @@ Pins
      - analog
      - four-wire force (about 1 mA) and sense pins
 
-Operating conditions are 1.08 to 1.32 V and -20 to 85 °C.
+Operating conditions are 1.08 to 1.32 V and -20 to 85 °C. Every figure below is judged at these corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 °C
+     - typical
+   * - slow_cold
+     - slow (ss)
+     - 1.08 V
+     - -20 °C
+     - worst case (wcs)
+   * - slow_hot
+     - slow (ss)
+     - 1.08 V
+     - 85 °C
+     - worst case (wcs)
+   * - fast_hot
+     - fast (ff)
+     - 1.32 V
+     - 85 °C
+     - best case (bcs)
 
 Operation
 ---------
@@ -46,98 +75,61 @@ For test mode, stop CLK and raise TEST. Switch 0 (S1 of path 0) is selected at o
 Performance
 -----------
 
-Every figure is the worst over the corners (tt, slow_cold, slow_hot, fast_hot), clock rates and mismatch samples of its row, from ``signoff run`` in the clean-clone CI run of commit 2c9e4f4 (``.ci/run``, 35.6 minutes). Whole-filter benches simulate the notch core from its extracted layout and the counter, drivers and wiring from schematics with estimated wire loads. Model figures come from the Python model built from block runs at the same corner.
+Every figure is the worst over the corners, clock rates and mismatch samples of its row. Whole-filter benches simulate the notch core from its extracted layout (Magic's capacitance, fingers merged), and the counter, the drivers, the decoupling and the wiring between them from schematics with estimated wire loads, so ``signoff`` labels these figures as schematic ones. Every whole-filter bench feeds the filter through the package model below. Model figures come from the Python model built from block runs at the same corner.
+
+.. results begin
+.. results end
+
+.. image:: datasheet_s21.png
+.. image:: datasheet_rejection.png
+.. image:: datasheet_power.png
+.. image:: datasheet_fourwire.png
+.. image:: notch_core_layout.png
+
+The plots are written by ``doc/plots.py`` (``make plots``) from the same CI run and the model records: the model curve at tt with the transistor points at fs and fs ± 60 MHz, rejection against fs from models built from block runs at each plotted fs with the transistor points of every corner, power against fs at every corner, and the four-wire resistances of mismatch sample 1.
+
+Power, supply and clock lines
+-----------------------------
+
+.. grids begin
+.. grids end
+
+The clock lines are read at RFIN across the 50 Ohm source (the antenna side of the board's coupling capacitor) and at RFOUT across the 50 Ohm load, with every tone off. Every 1/(8·fs) one path's switches open and the next path's close, and the channel charge of that exchange reaches both ports, so the lines at 8·fs and 16·fs are the largest. The non-overlap gap that the notch needs keeps the two edges apart, so the single-ended filter cannot cancel them. Against the receiver spurious limits of short-range devices (-57 dBm below 1 GHz, -47 dBm above), the board must add the difference between the line in these tables and the limit, between RFIN and the antenna: up to about 22 dB above 1 GHz, and about 12 dB below 1 GHz at fs = 100 MHz, where 8·fs lies below 1 GHz.
+
+
+Integration
+-----------
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Worst
-     - Where
+   * - Quantity
+     - Value
      - Source
-   * - Rejection at fs = 400 MHz, typical
-     - ≥ 15 dB
-     - 23.34 dB
-     - tt
-     - extracted core
-   * - Rejection at fs = 400 MHz
-     - ≥ 15 dB
-     - 19.82 dB
-     - fast_hot
-     - extracted core
-   * - Rejection at fs = 100 and 450 MHz
-     - ≥ 12 dB
-     - 19.58 dB
-     - fast_hot, 450 MHz
-     - extracted core
-   * - Insertion loss at fs ± 60 MHz
-     - ≤ 3.5 dB
-     - 2.78 dB
-     - slow_hot, 400 MHz
-     - extracted core
-   * - S11 at fs ± 60 MHz
-     - ≤ -8 dB
-     - -9.22 dB
-     - slow_hot, 450 MHz
-     - extracted core
-   * - IIP3, tones at fs + 60 and fs + 80 MHz
-     - ≥ +8 dBm
-     - +9.95 dBm
-     - slow_cold, 450 MHz
-     - extracted core
-   * - Four-wire switch match, 8 samples
-     - ≤ 15 %
-     - 2.41 %
-     - fast_hot
-     - extracted core
-   * - Power at fs = 400 MHz
-     - ≤ 10 mW
-     - 9.55 mW
-     - tt
-     - extracted core
-   * - Rejection with mismatch, 4 samples
-     - ≥ 15 dB
-     - 23.14 dB
-     - tt
-     - extracted core
-   * - Phase errors after reset and after test mode
-     - 0
-     - 0
-     - every corner
-     - extracted core, routed controller
-   * - Model notch depth against the transistors
-     - ≤ 2 dB
-     - 1.00 dB
-     - tt and slow_cold
-     - model and extracted core
-   * - Controller bench failures
-     - 0
-     - 0
-     - RTL
-     - cocotb in Icarus
-   * - Controller setup and hold slack, 5 % derate
-     - ≥ 0 ns
-     - 0.020 and 0.267 ns
-     - slow and fast Liberty
-     - routed controller
-   * - Controller routing violations
-     - 0
-     - 0
-     -
-     - routed controller
-   * - Noise figure (stretch, estimate)
-     - ≤ 4 dB
-     - 1.58 dB
-     - tt, 400 MHz
-     - model
-
-.. image:: datasheet_s21.png
-.. image:: datasheet_rejection.png
-.. image:: datasheet_fourwire.png
-.. image:: notch_core_layout.png
-
-The plots are written by ``doc/plots.py`` (``make plots``) from the same CI run: the model curve at tt with the transistor points at fs and fs ± 60 MHz, rejection against fs with the transistor points of every corner, and the four-wire resistances of mismatch sample 1.
+   * - Core area (switches, capacitor array, bias, test mux)
+     - 614.4 × 501.7 um (0.308 mm²)
+     - drawn core
+   * - Decoupling (``spice/decap.spice``)
+     - 39 pF across the supply and two sections of 23.4 pF behind 10.2 Ohm, 0.057 mm² of MIM, not drawn
+     - schematic
+   * - Port capacitance, each of RFIN and RFOUT, with the conducting path's plates
+     - 1.29 pF at tt
+     - ``port_capacitance`` record on the extracted core
+   * - CLK input capacitance, with 200 um of input wiring
+     - 58 fF at tt
+     - ``clock_input`` record, schematic counter
+   * - Package model in every whole-filter bench
+     - VDD through 1 nH and 0.1 Ohm, VSS through 0.3 nH and 0.05 Ohm to the board ground that the RF source and load share
+     - bench
+   * - Supply impedance seen by the die through the package
+     - peak 11.1 Ohm at 0.50 GHz, 5.0 Ohm at 0.8 GHz, 1.0 Ohm at 3.6 GHz (tt)
+     - ``supply_impedance`` record, schematic
+   * - Largest blocker at fs = 433 MHz for 1 dB compression of a -40 dBm wanted tone at 403 MHz
+     - -3.9 dBm at slow_cold, on the one-column core before the package model (not rerun on this design)
+     - ``make blocker`` record
+   * - Touchstone files of the model at fs = 100, 400 and 450 MHz
+     - ``doc/touchstone/``, 50 MHz to 4 GHz, tt
+     - model built from block runs at each fs (``make model-records``)
 
 Blocker, noise, harmonics and wiring
 ------------------------------------
