@@ -18,7 +18,7 @@ stopnotch is a clock-tunable eight-path passive notch filter for the 50 Ω RF in
  RESET_N, TEST, STROBE ─► controller ─► RUN, HOLD_N[7:0], PLATE_SEL[15:0], PORT_SEL[1:0]
 ```
 
-The switch core, the bias and the test mux form the notch core, which is drawn by `layout/notch_core.py` from the kit's PCells, extracted, and simulated in every bench of the whole filter in place of its schematic. The counter, the drivers and the controller are simulated from their schematics and RTL with estimated wire loads.
+The switch core, the bias and the test mux form the notch core, which is drawn by `layout/notch_core.py` from the kit's PCells, extracted, and simulated in every bench of the whole filter in place of its schematic. The counter, the drivers, the decoupling and the controller are simulated from their schematics and RTL with estimated wire loads, and every whole-filter bench feeds the filter through a package model (VDD through 1 nH and 0.1 Ω, VSS through 0.3 nH and 0.05 Ω to the board ground that the RF source and load share).
 
 ## Results
 
@@ -109,32 +109,33 @@ The other targets are records, which CI does not run:
 
 | Block | File | Content |
 |---|---|---|
-| Ring counter | `spice/counter.spice` | clock buffer, RUN synchroniser, eight TSPC stages with identical start load and kill devices, empty-ring and extra-one checks through stage 0, a clocked retimer and QB buffer on every stage |
+| Ring counter | `spice/counter.spice` | clock buffer, RUN synchroniser, eight TSPC stages on a shared evaluation foot, the start load and kill device in stage 0 only, empty-ring and extra-one checks, a clocked retimer and QB inverter on every stage, wire estimates on its clock nets (245 transistors) |
 | Phase driver | `spice/phase_driver.spice` | NAND2(QB, HOLD_N) and four tapered inverters to 160/80 µm, PHASE = QB low or HOLD |
 | Switch core | `spice/switch_core.spice` | 16 sg13_lv_nmos switches of 120 µm, 8 path capacitors of 4 cap_cmim units of 5 pF |
+| Decoupling | `spice/decap.spice` | 39 pF of cap_cmim across the supply and two damped sections of 23.4 pF behind 10.2 Ω rppd, beside the drivers and the counter |
 | Bias | `spice/bias.spice` | rppd divider to 0.075·VDD with MIM decoupling, rppd feeds to both ports |
 | Test mux | `spice/test_mux.spice` | transmission gates from the plates and ports to the force and sense pins |
 | Core | `spice/notch_core.spice` | switch core, bias and test mux, the drawn leaf |
-| Top | `spice/stopnotch.spice` | everything above with the controller and the floorplan's wire estimates on CLK, QB and the phase lines |
+| Top | `spice/stopnotch.spice` | everything above with the controller and the floorplan's wire estimates on CLK, QB, the phase lines and the decoupling straps |
 | Controller | `rtl/controller.sv` | RUN, HOLD_N and the selects, gated by TEST, switch index stepped by STROBE |
-| Core layout | `layout/notch_core.py` | the notch core from the kit's PCells, with its resistance table |
+| Core layout | `layout/notch_core.py` | the notch core from the kit's PCells and rule files, as a common-centroid array, with its resistance and plate tables |
 
 The controller acts in the normal-mode whole-filter benches as its RTL, through ngspice's d_cosim with Icarus (`spice/controller_rtl.spice`), with 88 ps output edges. The startup bench, which steps it through test mode, runs the routed controller in the kit's standard cells (`make flow`, `spice/controller_routed.spice`).
 
 ## Layout
 
-The core is 614 × 346 µm. The 32 capacitor units stand in eight columns, one a path, two units above and two below a horizontal spine that holds the 16 switches, their sense gates and the mux, so that every path sees the same wiring. The port buses are 29 µm of TopMetal2 over the spine, fed from the middle, and the plates run on TopMetal1 and Metal5. The array is symmetric about the spine but not common-centroid, which is listed as open. The drawn core passes DRC and LVS in `signoff/notch_core.toml`, whose own row measures the 16 switches four-wire on the extracted core alone.
+The core is 614.4 × 501.7 µm (0.308 mm²). The 32 capacitor units form a common-centroid array in eight columns: path k has two units in column k above the spine and two in column 7 - k below a band of join tracks, so every path's four units are centred on the array's centre. Both switches of path k and their mux tiles stay whole in column k on the spine, and the plates of a path's two columns are joined by TopMetal2 tracks in the band, each sized so that every path has about 0.30 Ω of joins. The script reads its via sizes, spaces, enclosures and grid by name from the kit's rule files and places the kit's `via_stack` cell in the pads that reach TopMetal1. The drawn core passes DRC and LVS in `signoff/notch_core.toml`, whose own row measures the 16 switches four-wire on the extracted core alone.
 
-The extraction holds capacitance only, so the wire resistance comes from the layout script's own table, a hand estimate from the drawn widths and lengths with the kit's typical sheet and via resistances:
+The extraction holds capacitance only, so the wire resistance comes from the layout script's own table, a hand estimate from the drawn widths and lengths with the kit's typical sheet and via resistances (design note on the common-centroid core):
 
-| Path | Wires, port to port | With the switches' finger metal |
+| Path | Wires with the joins, port to port | With the switches' finger metal |
 |---|---|---|
-| 0 and 7 | 0.492 Ω | 0.782 Ω |
-| 1 and 6 | 0.489 Ω | 0.779 Ω |
-| 2 and 5 | 0.491 Ω | 0.781 Ω |
-| 3 and 4 | 0.482 Ω | 0.773 Ω |
+| 0 and 7 | 0.986 and 0.977 Ω | 1.276 and 1.267 Ω |
+| 1 and 6 | 0.987 Ω | 1.277 Ω |
+| 2 and 5 | 0.972 Ω | 1.262 Ω |
+| 3 and 4 | 0.979 Ω | 1.269 Ω |
 
-The budget is 0.5 Ω a path, equal within 0.1 Ω, for the wires. Each phase line has 2.88 Ω inside the core to S1 and 3.63 Ω to S2, the same in every path, after about 1.5 Ω of top-metal run from its driver (the floorplan's estimate).
+The budget is 1.0 Ω a path with the joins, equal within 0.2 Ω. The plates of the extracted view read 313 to 327 fF (A) and 300 to 320 fF (B), within 4.4 and 6.6 % between paths, against 10 %, and each port 1.29 pF with the conducting path's plates (`port_capacitance` record), against 1.3 pF. Each phase line has 2.84 Ω inside the core to S1 and 3.59 Ω to S2, the same in every path, after about 1.5 Ω of top-metal run from its driver (the floorplan's estimate).
 
 ![notch core layout](doc/notch_core_layout.png)
 
@@ -146,13 +147,14 @@ While TEST is high the controller holds RUN low, so the counter is cleared and C
 
 | Bench | Deck | Figures |
 |---|---|---|
-| notch | `benches/notch.sp` | rejection_db, il_db, s11_db, power_mw, feedthrough_to_notch_db |
-| iip3 | `benches/iip3.sp` | iip3_dbm |
+| notch | `benches/notch.sp` | rejection_db, il_db, s11_db, power_mw, feedthrough_to_notch_db, supply_bounce_mv, the worst clock line below and above 1 GHz at each port |
+| iip3 | `benches/iip3.sp` | iip3_dbm, with tone offsets as parameters |
 | fourwire | `benches/fourwire.sp` | worst_dev_pct, mean_resistance_ohm |
-| startup | `benches/startup.sp` | phase_errors, clock_to_phase_ps |
+| startup | `benches/startup.sp` | phase_errors, test_mode_errors, clock_to_phase_ps, after a 20 ns supply ramp through the package |
 | ring | `benches/ring.sp` | phase_errors, for a ring started with no one, with two ones, with a synchroniser node at mid-rail, and after a 1 µs clock stop |
+| model, model_blocks | `benches/model_bench.py` | the model from block runs (switch, capacitance and leakage, phase windows), notch_error_db against one whole-filter run, nf_db |
 | core_fourwire | `benches/core_fourwire.sp` | worst_dev_pct of the drawn core alone, with its inputs held at DC through source resistances |
 
-The notch bench drives three tones of -20 dBm available power at fs - 60 MHz, fs and fs + 60 MHz from a 50 Ω source through board coupling capacitors, with the clock at 8·fs from its own 50 Ω source with 30 ps edges. The clock feedthrough at fs is read from 70 to 90 ns with every tone off, after about three envelope time constants of ring running, and is subtracted as a complex value from the fs component, because feedthrough at fs falls in the same bin as the notch tone. The tones start at 90 ns and the spectra are taken from 250 ns, after about seven time constants, where the notch is within 0.2 dB of its settled value. Every spectrum is taken over a whole number of periods of every tone and of fs. The iip3 bench reads its tones after 40 ns, which gives an IIP3 0.1 to 0.2 dB below the settled one.
+The notch bench drives three tones of -20 dBm available power at fs - 60 MHz, fs and fs + 60 MHz from a 50 Ω source through board coupling capacitors, with the clock at 8·fs from its own 50 Ω source with 30 ps edges. The clock feedthrough at fs is read from 70 to 90 ns with every tone off, after about three envelope time constants of ring running, and is subtracted as a complex value from the fs component, because feedthrough at fs falls in the same bin as the notch tone. The tones start at 90 ns and the spectra are taken from 250 ns, after about seven time constants, where the notch is within 0.2 dB of its settled value. Every spectrum is taken over a whole number of periods of every tone and of fs. The same tone-off window gives the clock lines at RFIN (across the source) and RFOUT (across the load), and the supply bounce is read at the die from 70 ns to the end. The iip3 bench reads its tones after 40 ns, which gives an IIP3 0.1 to 0.2 dB below the settled one. At fs = 100 MHz the specification's tone plan puts the product (fs + 100 MHz) on the notch at 2·fs, so the IIP3 row at 100 MHz is not run, and `make iip3-100` records it beside a plan with tones at fs + 60 and fs + 70 MHz.
 
 The datasheet is `doc/datasheet.rst`. Open items are listed in `signoff/pending`. The design review is in `doc/design_review.rst`, and the design notes are in `doc/notes/`.
