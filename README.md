@@ -22,47 +22,15 @@ The switch core, the bias and the test mux form the notch core, which is drawn b
 
 ## Results
 
-Every figure below is the worst over the corners, the clock rates and the mismatch samples of the specification's rows, from the `signoff run` of a CI run on a clean clone at commit 2c9e4f4, where both configurations ended in SIGNOFF PASS. Every whole-filter bench simulated the notch core from its extracted layout (Magic's capacitance, fingers merged) and the counter, the drivers and the wiring between them from their schematics with estimated wire loads, so `signoff` labels these figures as schematic ones. The core's own row ran on the extracted core alone.
+Every figure below is the worst over the corners, the clock rates and the mismatch samples of its row. Every whole-filter bench simulated the notch core from its extracted layout (Magic's capacitance, fingers merged) and the counter, the drivers, the decoupling and the wiring between them from their schematics with estimated wire loads, through the package model, so `signoff` labels these figures as schematic ones. The core's own row ran on the extracted core alone. Every open item, with its reason, is in `signoff/pending`.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Rejection at fs = 400 MHz, typical | ≥ 15 dB | 23.34 dB | tt |
-| Rejection at fs = 400 MHz | ≥ 15 dB | 19.82 dB | fast_hot |
-| Rejection at fs = 100 and 450 MHz | ≥ 12 dB | 19.58 dB | fast_hot, 450 MHz |
-| Rejection with mismatch, 4 samples | ≥ 15 dB | 23.14 dB | tt, 400 MHz |
-| Insertion loss at fs ± 60 MHz | ≤ 3.5 dB | 2.78 dB | slow_hot, 400 MHz |
-| S11 at fs ± 60 MHz | ≤ -8 dB | -9.22 dB | slow_hot and fast_hot, 450 MHz |
-| IIP3, tones at fs + 60 and fs + 80 MHz | ≥ +8 dBm | +9.95 dBm | slow_cold, 450 MHz |
-| Four-wire switch match, 8 samples | ≤ 15 % | 2.41 % | fast_hot |
-| Four-wire switch match, drawn core alone, 8 samples | ≤ 15 % | 2.59 % | fast_hot |
-| Power at fs = 400 MHz | ≤ 10 mW | 9.55 mW | tt |
-| Phase errors after reset release, 3.6 GHz clock | 0 | 0 | every corner |
-| Ring recovery from no one, two ones, a mid-rail synchroniser and a 1 µs clock stop (the project's rows) | 0 | 0 | every corner |
-| Model notch depth against the transistors | ≤ 2 dB | 1.00 dB | tt and slow_cold |
-| Controller bench failures | 0 | 0 | cocotb, Icarus |
-| Controller setup and hold slack, 5 % derate | ≥ 0 ns | 0.020 and 0.267 ns | slow and fast Liberty |
-| Controller routing violations | 0 | 0 | routed |
-| Test-mode outputs on transistors (the project's row) | 0 | 0 | every corner |
+<!-- results begin -->
+<!-- results end -->
 
-At tt and fs = 400 MHz the rejection is 23.3 dB, the insertion loss 1.85 dB and S11 -9.7 dB. The notch core passes DRC and LVS. The planted circuit fault (the driver of path 5 wired to HOLD_N4) is caught by the four-wire row, and the planted layout fault (one switch drawn with 27 fingers) by LVS. Every open item, with its reason, is in `signoff/pending`, among them the architecture's targets that the design does not reach (IIP3 of +11 dBm, loss of 2.7 dB and S11 of -10 dB at the worst corner, 0.8 pF of port capacitance, a common-centroid array).
+The CPU time of each bench, from the analysis time that ngspice printed in each run's log:
 
-The CPU time of each bench, from the analysis time that ngspice printed in each run's log in the same CI run, is given below. The whole run took 35.6 minutes on 8 idle cores and 210 CPU minutes of analysis, over the 160 CPU minute budget, and the notch runs at 400 and 450 MHz are over their 5 minute budget.
-
-| Bench | Simulated time | Runs | CPU minutes per run |
-|---|---|---|---|
-| notch, fs = 100 MHz | 300 ns | 4 | 3.6 to 4.6 |
-| notch, fs = 400 and 450 MHz | 300 ns | 12 | 6.5 to 10.0 |
-| iip3, fs = 400 MHz | 90 ns | 4 | 2.4 to 3.0 |
-| iip3, fs = 450 MHz | 140 ns | 4 | 4.4 to 5.4 |
-| fourwire, 8 samples | 2.6 µs (clock stopped) | 32 | 0.30 to 0.51 |
-| startup, routed controller | 33.5 ns | 4 | 1.6 to 1.8 |
-| model, block runs and one notch run at 400 MHz | 16.5 ns + 300 ns | 4 | 6.6 to 9.3 |
-| model_blocks | 16.5 ns | 4 | 0.4 to 0.6 |
-| planted driver fault, model_blocks rerun | 16.5 ns | 4 | 0.4 to 0.5 |
-| ring, cases 1 to 3 | 17 ns | 12 | 0.28 to 0.5 |
-| ring, case 4 (1 µs clock stop) | 1.02 µs | 4 | 2.0 to 2.1 |
-| core_fourwire, 8 samples (notch_core) | 2.6 µs (clock stopped) | 32 | 0.06 to 0.07 |
-| planted circuit fault, fourwire rerun | 2.6 µs | 32 | 0.31 to 0.55 |
+<!-- cpu begin -->
+<!-- cpu end -->
 
 ## Using it
 
