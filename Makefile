@@ -162,7 +162,7 @@ IIP3_100_RUNS := build/signoff/iip3-100
 .PHONY: iip3-100
 iip3-100: check-kit venv rtl extracted
 	signoff sim $(CONFIG) iip3 --corner tt,slow_cold --at fs=1e8 --samples 0 -j $(RECORD_JOBS) --out $(IIP3_100_RUNS)/specified; \
-	signoff sim $(CONFIG) iip3 --corner tt,slow_cold --at fs=1e8 --at high_offset=7e7 --at window=1e-7 --samples 0 -j $(RECORD_JOBS) --out $(IIP3_100_RUNS)/avoiding; \
+	signoff sim $(CONFIG) iip3 --corner tt,slow_cold --at fs=1e8 --at high_offset=7e7 --samples 0 -j $(RECORD_JOBS) --out $(IIP3_100_RUNS)/avoiding; \
 	grep -H "iip3_dbm\|product_out_dbm" $(IIP3_100_RUNS)/*/spec/iip3/*/post.log
 
 # Result tables of the README and the datasheet from a signoff run of stopnotch

@@ -4,13 +4,13 @@
 * each tone's available power from the 50 Ohm source
 .param tone_dbm=-10
 .param tedge=30p
-* The window holds whole periods of fs, both tones and the product: 50 ns where fs is a
-* multiple of 20 MHz (400 MHz), else 100 ns (450 MHz).
-.param settle=40n
-.param window={abs(fs/20e6 - floor(fs/20e6 + 0.5)) < 1e-6 ? 50n : 100n}
 * tone offsets from fs; the product 2 f2 - f1 lies at fs + 100 MHz
 .param low_offset=60e6
 .param high_offset=80e6
+* The window holds whole periods of fs, both tones and the product: 50 ns where fs and the
+* upper offset are multiples of 20 MHz (400 MHz), else 100 ns (450 MHz, or a 70 MHz offset).
+.param settle=40n
+.param window={abs(fs/20e6 - floor(fs/20e6 + 0.5)) < 1e-6 && abs(high_offset/20e6 - floor(high_offset/20e6 + 0.5)) < 1e-6 ? 50n : 100n}
 .csparam low_offset_value={low_offset}
 .csparam high_offset_value={high_offset}
 .csparam tstop_value={settle + window}
