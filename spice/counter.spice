@@ -73,17 +73,26 @@ XNE EMPTYN Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 * runs one and two inverters behind CK. RO falls through the NMOS when RCKN rises and rises
 * through the PMOS when RCK falls one inverter later, so the next phase rises after this one
 * falls. The same delays hold the retimer shut until QI moves after the next edge.
+* 2 um NMOS pair, so RO falls fully within the short RCKN window at slow_cold. At 1.5 um it
+* stopped near 0.2 V and the phase fell one period late.
 XPRA R1 QI VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 XPRB RO RCK R1 VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XNRB RO RCKN R2 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XNRA R2 QI VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XNRB RO RCKN R2 VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XNRA R2 QI VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * held low while the ring is clear, as the clock may stop high
 XNRC RO CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* QB, one inverter to the run and the driver's NAND
-* QB toggles at fs only, while a wider buffer would load RO and with it the retimer clocks at 8 fs.
-XPB QB RO VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XNB QB RO VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* QB, three tapered inverters to the run and the driver's NAND
+* QB runs 150 um to the driver, so the last stage is wide enough that the run's share of the
+* phase delay, and with it the skew of a mismatched run, stays a few ps. The first stage is
+* small, because RO floats once the retimer closes and a larger gate kicks it back towards
+* the switching point at slow_cold.
+XPBA QBA RO VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XNBA QBA RO VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPBB QBB QBA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.18u pd=7.14u
+XNBB QBB QBA VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XPB QB QBB VDD VDD sg13_lv_pmos w=18u l=0.13u ng=10 as=4.05p ad=3.6p ps=26.1u pd=23.6u
+XNB QB QBB VSS VSS sg13_lv_nmos w=9u l=0.13u ng=5 as=2.16p ad=1.8p ps=13.9u pd=11.6u
 
 .ends counter_stage
 
