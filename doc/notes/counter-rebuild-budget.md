@@ -4,7 +4,7 @@ The rebuilt counter keeps the ports and the principle of the counter before it: 
 
 - Only stage 0 carries the start load, the kill device, the enable of its input pull-down and the taps on Y0. The other seven stages had copies tied off, so that every hop saw the same load. The phase edges leave on the retimer clock, so a stage's own load moves them only while QI settles before the retimer opens, which the hop record below shows with 80 to 130 ps of margin at 3.6 GHz.
 - The eight precharged stages share one evaluation foot (4 um), because only the stage that is about to turn hot has X high.
-- One 4/2 um inverter drives QB in place of three tapered ones, and the clear acts on X and RO only. Y and Q need no clear of their own, as the synchroniser holds CLR for at least one clock period after RUN rises. CLR also gates the start load, in place of a separate SYNC2B.
+- The QB taper is 2/1, 6/3 and 18/9 um in place of 4/2, 12/6 and 36/18 um, and the clear acts on X and RO only. Y and Q need no clear of their own, as the synchroniser holds CLR for at least one clock period after RUN rises. CLR also gates the start load, in place of a separate SYNC2B.
 
 Every subcircuit is at top level in `spice/counter.spice`.
 
@@ -12,12 +12,14 @@ Every subcircuit is at top level in `spice/counter.spice`.
 
 | Part | Transistors |
 |---|---|
-| Eight ring stages, 19 each | 152 |
+| Eight ring stages, 23 each | 184 |
 | Two synchroniser flops, 20 each | 40 |
 | Clock buffer, retimer clock and synchroniser clock | 10 |
 | Run input, clear, start load, enable, kill, shared foot, taps | 17 |
 | DONE latch, empty detector, extra-one check | 26 |
-| Total | 245 |
+| Total | 277 |
+
+The budget is 250. A first cut with one 4/2 um QB inverter held 245 transistors but let the phases overlap at slow_cold (notes on the floating RO and on the counter's instance count).
 
 ## Clock wire estimates
 
@@ -48,18 +50,18 @@ The counter misses its 1.5 mW budget by 1.3 mW, and 2.2 mW of it is clock. The n
 
 ## Phase pairs at 3.6 GHz
 
-`signoff sim signoff/stopnotch.toml phase_window --corner tt,slow_cold,slow_hot,fast_hot -j 2 --samples 0`, gap at the switch turn-on level, negative for an overlap.
+`signoff sim signoff/stopnotch.toml phase_window --corner tt,slow_cold,slow_hot,fast_hot -j 2 --samples 0`, gap at the switch turn-on level, negative for an overlap, with the QB taper and the 2 um retimer NMOS pair.
 
 | Corner | Gaps of the eight pairs | Spread | Counter | Drivers |
 |---|---|---|---|---|
-| tt | 22.0 to 22.4 ps | 0.4 ps | 3.17 mW | 6.62 mW |
-| slow_cold | -19.2 to -9.3 ps | 9.8 ps | 2.35 mW | 5.10 mW |
-| slow_hot | 17.2 to 21.4 ps | 4.2 ps | 2.32 mW | 5.06 mW |
-| fast_hot | 3.4 to 3.6 ps | 0.3 ps | 4.04 mW | 8.62 mW |
+| tt | 24.7 to 25.1 ps | 0.4 ps | 3.62 mW | 6.63 mW |
+| slow_cold | 44.2 to 45.6 ps | 1.4 ps | 2.70 mW | 5.12 mW |
+| slow_hot | 44.8 to 45.9 ps | 1.0 ps | 2.67 mW | 5.07 mW |
+| fast_hot | 8.5 to 8.8 ps | 0.3 ps | 4.64 mW | 8.61 mW |
 
-There is no overlap at fast_hot, and the tt gap grew from 14 to 22 ps. At the slow corners the pairs spread by more than 3 ps, and at slow_cold the phases overlap by up to 19 ps, which the note on the single QB inverter explains.
+No pair overlaps at any corner. The slow-corner gaps exceed the 20 ps aim (note on the slow-corner phase gap). With the single 4/2 um QB inverter the same run gave overlaps of 9.3 to 19.2 ps at slow_cold (note on the floating RO).
 
-With 50 % more R and C on the QB run and the phase line of path 3 (`--at qb_scale=1.5 --at phase_scale=1.5`), the gaps next to path 3 moved from 19.5 and 19.7 ps to 42.0 and -11.6 ps at slow_hot, and from 3.4 ps to 13.4 and -5.5 ps at fast_hot.
+SENSITIVITY_PLACEHOLDER
 
 ## Ring hop
 
@@ -76,7 +78,7 @@ The hop is 31 to 34 ps shorter than before the rebuild at the slow corners. The 
 
 ## Ring recovery and start-up
 
-`signoff sim signoff/stopnotch.toml ring --corner tt,slow_cold,slow_hot,fast_hot --at case=1,2,3,4 -j 2 --samples 0` counted no phase error in any of the 16 runs. `signoff sim signoff/stopnotch.toml startup --corner tt,slow_cold,slow_hot,fast_hot --at fs=4.5e8 -j 2 --samples 0`, with the routed controller, counted no phase error after reset and no test-mode error at any corner. The clock-to-phase delay was 16.4 ps at tt, 236.7 ps at slow_cold, 228.7 ps at slow_hot and 171.7 ps at fast_hot (modulo one period).
+`signoff sim signoff/stopnotch.toml ring --corner tt,slow_cold,slow_hot,fast_hot --at case=1,2,3,4 -j 2 --samples 0` counted no phase error in any of the 16 runs. `signoff sim signoff/stopnotch.toml startup --corner tt,slow_cold,slow_hot,fast_hot --at fs=4.5e8 -j 2 --samples 0`, with the routed controller, counted no phase error after reset and no test-mode error at any corner. The clock-to-phase delay was 61.6 ps at tt, 23.2 ps at slow_cold, 14.1 ps at slow_hot and 203.8 ps at fast_hot (modulo one period). Both runs are on the counter with the QB taper.
 
 ## Whole filter
 
