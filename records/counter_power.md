@@ -4,6 +4,7 @@ Each figure is one `signoff sim signoff/stopnotch.toml phase_window` run on the 
 
 | Corner | Clock | fs | Counter | Drivers | Run |
 |---|---|---|---|---|---|
+| tt | 3.2 GHz | 400 MHz | 3.23 mW | 5.89 mW | `--corner tt --at fclk=3.2e9 --samples 0` |
 | tt | 3.6 GHz | 450 MHz | 3.62 mW | 6.63 mW | `--corner tt,slow_cold,slow_hot,fast_hot -j 2 --samples 0` |
 | slow_cold | 3.6 GHz | 450 MHz | 2.70 mW | 5.12 mW | same run |
 | slow_hot | 3.6 GHz | 450 MHz | 2.67 mW | 5.07 mW | same run |

@@ -46,7 +46,7 @@ The clock nets carry R and C estimates from a floorplan with the eight stages in
 | Ring devices, QI inverters and retimers | 0.43 mW |
 | Synchroniser, checks and the rest | 0.03 mW |
 
-The counter misses its 1.5 mW budget by 1.3 mW, and 2.2 mW of it is clock. The note on the rebuilt counter's power lists the attempts.
+The split above is for the single QB inverter. The same run with the QB taper and the 2 um retimer NMOS pair gives 3.23 mW for the counter and 5.89 mW for the drivers, so the taper costs about 0.4 mW. The counter misses its 1.5 mW budget by 1.7 mW, and 2.2 mW of it is clock. The note on the rebuilt counter's power lists the attempts.
 
 ## Phase pairs at 3.6 GHz
 
@@ -61,20 +61,20 @@ The counter misses its 1.5 mW budget by 1.3 mW, and 2.2 mW of it is clock. The n
 
 No pair overlaps at any corner. The slow-corner gaps exceed the 20 ps aim (note on the slow-corner phase gap). With the single 4/2 um QB inverter the same run gave overlaps of 9.3 to 19.2 ps at slow_cold (note on the floating RO).
 
-SENSITIVITY_PLACEHOLDER
+With 50 % more R and C on the QB run and the phase line of path 3 (`--at qb_scale=1.5 --at phase_scale=1.5`, same corners), the gaps next to path 3 moved by 4.4 ps at tt, 6.5 ps at slow_cold, 6.6 ps at slow_hot and 3.5 ps at fast_hot, and no other gap moved. The 5 ps allowance is missed by 1.6 ps at the slow corners (note on the wiring sensitivity). With the single QB inverter the move was up to 31 ps.
 
 ## Ring hop
 
-`signoff sim signoff/stopnotch.toml counter_hop --corner tt,slow_cold,slow_hot,fast_hot -j 2 --samples 0`, hop from stage 4 to stage 5 at 3.6 GHz.
+`signoff sim signoff/stopnotch.toml counter_hop --corner tt,slow_cold,slow_hot,fast_hot -j 2 --samples 0`, hop from stage 4 to stage 5 at 3.6 GHz, on the counter with the QB taper.
 
 | Corner | Count errors | Edge to Q4 | Edge to QI4 | Edge to X5 | X5 to the capturing edge |
 |---|---|---|---|---|---|
 | tt | 0 | 59 ps | 83 ps | 176 ps | 102 ps |
 | slow_cold | 0 | 79 ps | 117 ps | 200 ps | 78 ps |
-| slow_hot | 0 | 79 ps | 117 ps | 199 ps | 79 ps |
+| slow_hot | 0 | 79 ps | 118 ps | 199 ps | 79 ps |
 | fast_hot | 0 | 44 ps | 62 ps | 163 ps | 115 ps |
 
-The hop is 31 to 34 ps shorter than before the rebuild at the slow corners. The ring still fails to count at 4.3 GHz and above at both slow corners (12 to 16 errors in 16 periods), and counts up to 5.5 GHz at tt and fast_hot.
+The hop is unchanged by the taper, which hangs on RO behind the retimer. The ring still fails to count at 4.3 GHz and above at both slow corners (12 to 16 errors in 16 periods), and counts up to 5.5 GHz at tt and fast_hot.
 
 ## Ring recovery and start-up
 
