@@ -34,7 +34,7 @@ The clock nets carry R and C estimates from a floorplan with the eight stages in
 
 ## Power
 
-`signoff sim signoff/stopnotch.toml phase_window --corner tt --at fclk=3.2e9 --samples 0` (fs = 400 MHz, schematic with the wire estimates above and those of the top on QB and the phase lines) gives 2.83 mW for the counter and 5.88 mW for the drivers. The counter drew 3.60 mW in the same run before the rebuild, without any clock wire. A hand run of the same deck with the counter's clock stages, QB inverters and ring devices on supplies of their own splits the 2.83 mW as follows.
+`signoff sim signoff/stopnotch.toml phase_window --corner tt --at fclk=3.2e9 --samples 0` (fs = 400 MHz, schematic with the wire estimates above and those of the top on QB and the phase lines) gave 2.83 mW for the counter and 5.88 mW for the drivers with one QB inverter a stage. The counter drew 3.60 mW in the same run before the rebuild, without any clock wire. A hand run of the same deck with the counter's clock stages, QB inverters and ring devices on supplies of their own splits the 2.83 mW as follows.
 
 | Part | Power |
 |---|---|
@@ -82,4 +82,4 @@ The hop is unchanged by the taper, which hangs on RO behind the retimer. The rin
 
 ## Whole filter
 
-`signoff sim signoff/stopnotch.toml notch --corner tt --at fs=4e8 --samples 0`, with the extracted core and the counter and drivers from their schematics, gave 8.77 mW of supply power against the 8 mW target (the CI run before the rebuild read 9.55 mW), 24.1 dB of rejection, 1.96 dB of insertion loss and -9.71 dB of S11. No other corner or fs was run on the whole filter.
+`signoff sim signoff/stopnotch.toml notch --corner tt --at fs=4e8 --samples 0`, with the extracted core and the counter and drivers from their schematics, gave 8.77 mW of supply power against the 8 mW target (the CI run before the rebuild read 9.55 mW), 24.1 dB of rejection, 1.96 dB of insertion loss and -9.71 dB of S11. That run used the counter with one QB inverter a stage. No other corner or fs was run on the whole filter, and the whole filter was not run again with the QB taper, which adds about 0.4 mW.
