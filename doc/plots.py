@@ -85,19 +85,25 @@ def built_models(sweep):
     return models
 
 
+def notch_points(run, corner, name):
+    """(fs in MHz, figure) of the nominal notch runs at one corner."""
+    points = []
+    for fs in (1e8, 4e8, 4.5e8):
+        path = run / "spec" / "notch" / f"{corner}_fs_{fs:.1f}"
+        if path.is_dir():
+            points.append((fs / 1e6, printed(path, "notch")[name]))
+    if not points:
+        raise ValueError(f"no notch runs at {corner} in {run}")
+    return points
+
+
 def rejection_plot(run, sweep, out):
     models = built_models(sweep)
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot([params.fs_hz / 1e6 for params in models], [figures.notch_figures(params)["rejection_db"] for params in models],
               "D--", color="tab:blue", label="model, tt (built at each fs)")
     for corner in CORNERS:
-        points = []
-        for fs in (1e8, 4e8, 4.5e8):
-            path = run / "spec" / "notch" / f"{corner}_fs_{fs:.1f}"
-            if path.is_dir():
-                points.append((fs / 1e6, printed(path, "notch")["rejection_db"]))
-        if not points:
-            raise ValueError(f"no notch runs at {corner} in {run}")
+        points = notch_points(run, corner, "rejection_db")
         axis.plot(*zip(*points), MARKERS[corner], label=f"transistors, {corner}")
     axis.axhline(15, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(12, color="grey", linestyle=":", linewidth=0.8)
@@ -113,13 +119,7 @@ def rejection_plot(run, sweep, out):
 def power_plot(run, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        points = []
-        for fs in (1e8, 4e8, 4.5e8):
-            path = run / "spec" / "notch" / f"{corner}_fs_{fs:.1f}"
-            if path.is_dir():
-                points.append((fs / 1e6, printed(path, "notch")["power_mw"]))
-        if not points:
-            raise ValueError(f"no notch runs at {corner} in {run}")
+        points = notch_points(run, corner, "power_mw")
         axis.plot(*zip(*points), MARKERS[corner] + "-", label=corner, linewidth=0.8)
     axis.axhline(10, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("fs (MHz)")
