@@ -1,5 +1,7 @@
 # Port capacitance of the extracted core
 
+The common-centroid array has replaced the drawing described here (design note on the common-centroid core); this note is kept as the record of the earlier drawing.
+
 The `port_capacitance` record on the first drawn core gave 1.31 pF at RFIN and 1.39 pF at RFOUT at 510 MHz, and 1.35 and 1.43 pF once the path capacitors moved to 5 pF units, against the budget of 0.8 pF per port (`signoff sim signoff/stopnotch.toml port_capacitance --corner tt`, the core's merged extracted view). Magic found 734 fF of wiring on RFIN in that layout: 282 fF to the A plates, 193 fF to VSS, 110 fF to the B plates, 71 fF to the phase lines, 19 fF to RFOUT and 16 fF to SENSE_N. The two 23.5 um bus strips over the whole spine half accounted for about 320 fF of it, and a trial with a 2 um bus (not committed) still left 414 fF, most of it inside the switches.
 
 Three changes were made, and the record now reads 1.23 pF at RFIN and 1.29 pF at RFOUT with the same command.

@@ -1,5 +1,7 @@
 # Wire resistance of the drawn core
 
+The common-centroid array has replaced the drawing described here (design note on the common-centroid core); this note is kept as the record of the earlier drawing.
+
 The extraction holds capacitance only, so the layout script prints each path's wire resistance from the drawn widths and lengths, with the typical sheet and via resistances of the kit's `sg13g2_typ.itf`. The table below is that printout (`$PYTHON_EXE layout/notch_core.py`), a hand estimate from the drawn layout, not a simulation. A path runs from RFIN through S1, the plates and S2 to RFOUT.
 
 Each path's four capacitor units sit in one column, two above and two below the spine, and its two switches sit in the spine between them, so the wiring of every path is the same apart from the bus length to the port labels. Each bus is one 29 um TopMetal2 strip, labelled at the middle of the array. A narrower bus than equal bus lengths would need is possible because each port pad lands on only as many TopVia2 as bring its bus share up to that of the farthest pad.

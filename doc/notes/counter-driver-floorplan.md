@@ -24,4 +24,4 @@ This holds each phase line under 5 Ohm, and all eight are equal by construction,
 
 ## Sensitivity
 
-QB is driven by a three-stage buffer (up to 36/18 um) after the phase retimer, so the QB run holds only a few ps of the phase delay. With 50 % more R and C on the QB run and on the phase line of path 3 (`signoff sim signoff/stopnotch.toml phase_window --at qb_scale=1.5 --at phase_scale=1.5`), the gaps on either side of phase 3 moved by the amounts in the phase retimer records, within the 5 ps that the design review allows.
+QB is driven by a three-stage buffer after the phase retimer (up to 36/18 um in the first counter, 2/1, 6/3 and 18/9 um in the rebuilt one), so the QB run holds only a few ps of the phase delay. With 50 % more R and C on the QB run and on the phase line of path 3 (`signoff sim signoff/stopnotch.toml phase_window --at qb_scale=1.5 --at phase_scale=1.5`), the gaps on either side of phase 3 moved by the amounts in the phase retimer records, within the 5 ps that the design review allows, and by up to 6.6 ps with the rebuilt counter (design note on the counter's wiring sensitivity).
