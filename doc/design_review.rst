@@ -105,7 +105,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
    * - W2
      - The 4.5% power margin at tt rested on a counter clock tree with no wiring, and the counter took 3.5 mW against its 2 mW share.
      - serious
-     - Wire estimates on CK, both retimer clocks and the synchroniser clock, and a counter rebuilt to 245 transistors with the start and recovery devices in stage 0 only, a shared evaluation foot and one QB inverter a stage.
+     - Wire estimates on CK, both retimer clocks and the synchroniser clock, and a counter rebuilt to 277 transistors with the start and recovery devices in stage 0 only and a shared evaluation foot.
      - Rows power_target_400 (8 mW) and power_target_450 (9 mW) at tt, the stretch row power_every_corner and the datasheet's power table, the power-by-block record (``records/counter_power.md``), ``phase_window`` and ``counter_hop`` at every corner at 3.6 GHz. The counter and the whole filter miss their targets and are listed (``budget_power``).
    * - W3
      - No decoupling and an ideal supply, though the counter and drivers draw 22.6 mA spikes at 0.68 A/ns (tt), which through 1 nH swing the die's supply by 243 mV.
@@ -125,7 +125,7 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
    * - W6
      - The clean-clone run took 286 CPU minutes (266 of analysis), about 140 minutes on a 2-core machine.
      - serious
-     - A counter of 245 transistors, the circuit fault aimed at one nominal four-wire run a corner (row switch_match_nominal), KLU in every simulation.
+     - A counter of 277 transistors (from 372), the circuit fault aimed at one nominal four-wire run a corner (row switch_match_nominal), KLU in every simulation.
      - The README's CPU table from the named clean-clone run. Still over the 150 CPU minute budget and listed (``budget_cpu_minutes``).
    * - W7
      - On a fresh clone ``make typical`` stopped for want of the extracted core, the system Python lacked the packages, and the README named neither FLOW_HOME nor OpenROAD.

@@ -77,7 +77,7 @@ The other targets are records, which CI does not run:
 
 | Block | File | Content |
 |---|---|---|
-| Ring counter | `spice/counter.spice` | clock buffer, RUN synchroniser, eight TSPC stages on a shared evaluation foot, the start load and kill device in stage 0 only, empty-ring and extra-one checks, a clocked retimer and QB inverter on every stage, wire estimates on its clock nets (245 transistors) |
+| Ring counter | `spice/counter.spice` | clock buffer, RUN synchroniser, eight TSPC stages on a shared evaluation foot, the start load and kill device in stage 0 only, empty-ring and extra-one checks, a clocked retimer and three tapered QB inverters on every stage, wire estimates on its clock nets (277 transistors) |
 | Phase driver | `spice/phase_driver.spice` | NAND2(QB, HOLD_N) and four tapered inverters to 160/80 µm, PHASE = QB low or HOLD |
 | Switch core | `spice/switch_core.spice` | 16 sg13_lv_nmos switches of 120 µm, 8 path capacitors of 4 cap_cmim units of 5 pF |
 | Decoupling | `spice/decap.spice` | 39 pF of cap_cmim across the supply and two damped sections of 23.4 pF behind 10.2 Ω rppd, beside the drivers and the counter |
