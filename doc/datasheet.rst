@@ -78,6 +78,203 @@ Performance
 Every figure is the worst over the corners, clock rates and mismatch samples of its row. Whole-filter benches simulate the notch core from its extracted layout (Magic's capacitance, fingers merged), and the counter, the drivers, the decoupling and the wiring between them from schematics with estimated wire loads, so ``signoff`` labels these figures as schematic ones. Every whole-filter bench feeds the filter through the package model below. Model figures come from the Python model built from block runs at the same corner.
 
 .. results begin
+
+From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (``spec/values.csv``), written by ``doc/results.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Kind
+   * - Notch rejection at fs = 400 MHz against fs + 60 MHz, typical
+     - ≥ 15 dB
+     - 25.36 dB
+     - tt, 400 MHz
+     - limit, schematic
+   * - Notch rejection at fs = 400 MHz against fs + 60 MHz
+     - ≥ 15 dB
+     - 22.96 dB
+     - fast_hot, 400 MHz
+     - limit, schematic
+   * - Notch rejection at fs = 100 MHz and 450 MHz against fs + 60 MHz
+     - ≥ 12 dB
+     - 22.78 dB
+     - fast_hot, 450 MHz
+     - limit, schematic
+   * - Insertion loss at fs - 60 MHz and fs + 60 MHz, worse of the two
+     - ≤ 3.5 dB
+     - 3.452 dB
+     - slow_hot, 450 MHz
+     - limit, schematic
+   * - S11 at fs - 60 MHz and fs + 60 MHz, worse of the two
+     - ≤ -8 dB
+     - -8.589 dB
+     - slow_hot, 450 MHz
+     - limit, schematic
+   * - Two-tone IIP3, tones at fs + 60 and fs + 80 MHz, product at fs + 100 MHz
+     - ≥ 8 dBm
+     - 10.15 dBm
+     - slow_cold, 450 MHz
+     - limit, schematic
+   * - Four-wire switch resistance in test mode, worst deviation from the mean of its eight, untrimmed
+     - ≤ 15 %
+     - 2.831 %
+     - fast_hot, sample, 1
+     - limit, schematic
+   * - Supply power at fs = 400 MHz, typical
+     - ≤ 10 mW
+     - 9.19 mW
+     - tt, 400 MHz
+     - limit, schematic
+   * - Notch rejection at fs = 400 MHz with device mismatch
+     - ≥ 15 dB
+     - 25.04 dB
+     - tt, 400 MHz, sample, 1
+     - limit, schematic
+   * - Phase errors after reset release, clock at 3.6 GHz
+     - ≤ 0
+     - 0
+     - tt, 450 MHz
+     - limit, schematic
+   * - Model notch depth against the transistors at fs = 400 MHz
+     - ≤ 2 dB
+     - 1.365 dB
+     - fast_hot, 400 MHz
+     - limit, schematic
+   * - Controller bench failures, reset test included
+     - ≤ 0
+     - 0
+     - tt
+     - limit, configured
+   * - Controller worst setup slack, slow and fast corners, 5% derate
+     - ≥ 0 ns
+     - 0.0201 ns
+     - tt
+     - limit, configured
+   * - Controller worst hold slack, slow and fast corners, 5% derate
+     - ≥ 0 ns
+     - 0.2673 ns
+     - tt
+     - limit, configured
+   * - Controller routing violations
+     - ≤ 0
+     - 0
+     - tt
+     - limit, configured
+   * - Notch rejection at fs = 400 MHz, typical
+     - ≥ 20 dB
+     - 25.36 dB
+     - tt, 400 MHz
+     - stretch, schematic
+   * - Model noise-figure estimate in the passband
+     - ≤ 4 dB
+     - 1.917 dB
+     - tt, 400 MHz
+     - stretch, schematic
+   * - Insertion loss at fs - 60 and fs + 60 MHz in the model built from the block runs, worse of the two
+     - ≤ 3.5 dB
+     - 3.346 dB
+     - slow_hot, 400 MHz
+     - limit, schematic
+   * - Notch rejection at fs = 400 MHz against fs + 60 MHz in the model built from the block runs
+     - ≥ 15 dB
+     - 24.31 dB
+     - fast_hot, 400 MHz
+     - limit, schematic
+   * - Controller outputs on transistors in test mode: the held path, the selects and RUN after each strobe and after TEST falls
+     - ≤ 0
+     - 0
+     - tt, 450 MHz
+     - limit, schematic
+   * - Supply power at fs = 400 MHz, typical, against the 8 mW design target
+     - ≤ 8 mW
+     - 9.19 mW
+     - tt, 400 MHz
+     - limit, schematic
+   * - Supply power at fs = 450 MHz, typical, against the 9 mW design target
+     - ≤ 9 mW
+     - 10.27 mW
+     - tt, 450 MHz
+     - limit, schematic
+   * - Supply power at every fs and corner of the notch rows, against the typical row's 10 mW
+     - ≤ 10 mW
+     - 13.3 mW
+     - fast_hot, 450 MHz
+     - stretch, schematic
+   * - Four-wire switch resistance in test mode, worst deviation from the mean of its eight, nominal devices
+     - ≤ 15 %
+     - 0.4036 %
+     - slow_hot
+     - limit, schematic
+   * - Periods without exactly one hot phase, from 16 clock cycles after a start with no one in the ring
+     - ≤ 0
+     - 0
+     - tt, case=1
+     - limit, schematic
+   * - Periods without exactly one hot phase, from 16 clock cycles after a start with two ones in the ring
+     - ≤ 0
+     - 0
+     - tt, case=2
+     - limit, schematic
+   * - Periods without exactly one hot phase, from 16 clock cycles after a start with the first synchroniser node at mid-rail
+     - ≤ 0
+     - 0
+     - tt, case=3
+     - limit, schematic
+   * - Periods without exactly one hot phase, from 16 clock cycles after the start and after a 1 us clock stop
+     - ≤ 0
+     - 0
+     - tt, case=4
+     - limit, schematic
+   * - On-die VDD less VSS at the drivers through the package model, peak to peak from 70 ns after the clock starts to the end of the run
+     - ≤ 60 mV
+     - 49.37 mV
+     - fast_hot, 100 MHz
+     - limit, schematic
+   * - Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off
+     - ≤ -57 dBm
+     - -43.48 dBm
+     - slow_hot, 100 MHz
+     - stretch, schematic
+   * - Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off, with device mismatch
+     - ≤ -57 dBm
+     - -57.06 dBm
+     - tt, 400 MHz, sample, 2
+     - stretch, schematic
+   * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off
+     - ≤ -47 dBm
+     - -22.14 dBm
+     - tt, 450 MHz
+     - stretch, schematic
+   * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off, with device mismatch
+     - ≤ -47 dBm
+     - -24.66 dBm
+     - tt, 400 MHz, sample, 4
+     - stretch, schematic
+   * - Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off
+     - ≤ -57 dBm
+     - -43.38 dBm
+     - slow_hot, 100 MHz
+     - stretch, schematic
+   * - Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off, with device mismatch
+     - ≤ -57 dBm
+     - -56.37 dBm
+     - tt, 400 MHz, sample, 2
+     - stretch, schematic
+   * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off
+     - ≤ -47 dBm
+     - -22.1 dBm
+     - tt, 450 MHz
+     - stretch, schematic
+   * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off, with device mismatch
+     - ≤ -47 dBm
+     - -24.68 dBm
+     - tt, 400 MHz, sample, 4
+     - stretch, schematic
+
 .. results end
 
 .. image:: datasheet_s21.png
@@ -86,12 +283,171 @@ Every figure is the worst over the corners, clock rates and mismatch samples of 
 .. image:: datasheet_fourwire.png
 .. image:: notch_core_layout.png
 
-The plots are written by ``doc/plots.py`` (``make plots``) from the same CI run and the model records: the model curve at tt with the transistor points at fs and fs ± 60 MHz, rejection against fs from models built from block runs at each plotted fs with the transistor points of every corner, power against fs at every corner, and the four-wire resistances of mismatch sample 1.
+The plots below were not yet redrawn for this design: they still show the earlier one-column core and counter (CI run of commit 2c9e4f4), apart from the layout picture. ``doc/plots.py`` (``make plots``) redraws them from a CI run and the model records: the model curve at tt with the transistor points at fs and fs ± 60 MHz, rejection against fs from models built from block runs at each plotted fs with the transistor points of every corner, power against fs at every corner, and the four-wire resistances of mismatch sample 1.
 
 Power, supply and clock lines
 -----------------------------
 
 .. grids begin
+
+From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores), written by ``doc/results.py``. Each figure is the nominal run's, from the extracted core with the counter and drivers from schematics.
+
+Supply power (mW)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz
+     - 400 MHz
+     - 450 MHz
+   * - tt
+     - 2.34
+     - 9.19
+     - 10.27
+   * - slow_cold
+     - 1.82
+     - 7.07
+     - 7.88
+   * - slow_hot
+     - 1.81
+     - 7.02
+     - 7.81
+   * - fast_hot
+     - 3.03
+     - 11.86
+     - 13.30
+
+Supply bounce at the drivers, peak to peak (mV)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz
+     - 400 MHz
+     - 450 MHz
+   * - tt
+     - 36.15
+     - 18.89
+     - 18.17
+   * - slow_cold
+     - 26.35
+     - 13.09
+     - 11.83
+   * - slow_hot
+     - 25.90
+     - 12.86
+     - 11.12
+   * - fast_hot
+     - 49.37
+     - 27.14
+     - 27.85
+
+Worst clock line at RFIN below 1 GHz (dBm)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz
+     - 400 MHz
+     - 450 MHz
+   * - tt
+     - -50.09
+     - -70.07
+     - -71.59
+   * - slow_cold
+     - -43.81
+     - -76.38
+     - -83.10
+   * - slow_hot
+     - -43.48
+     - -71.54
+     - -78.10
+   * - fast_hot
+     - -55.89
+     - -70.35
+     - -69.23
+
+Worst clock line at RFIN from 1 GHz to 16 fs (dBm)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz
+     - 400 MHz
+     - 450 MHz
+   * - tt
+     - -40.59
+     - -24.63
+     - -22.14
+   * - slow_cold
+     - -39.49
+     - -24.23
+     - -23.63
+   * - slow_hot
+     - -39.17
+     - -24.01
+     - -22.51
+   * - fast_hot
+     - -42.87
+     - -25.42
+     - -24.94
+
+Worst clock line at RFOUT below 1 GHz (dBm)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz
+     - 400 MHz
+     - 450 MHz
+   * - tt
+     - -49.96
+     - -64.18
+     - -76.82
+   * - slow_cold
+     - -43.69
+     - -72.50
+     - -71.20
+   * - slow_hot
+     - -43.38
+     - -69.60
+     - -67.48
+   * - fast_hot
+     - -55.81
+     - -70.65
+     - -68.25
+
+Worst clock line at RFOUT from 1 GHz to 16 fs (dBm)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 MHz
+     - 400 MHz
+     - 450 MHz
+   * - tt
+     - -40.53
+     - -24.60
+     - -22.10
+   * - slow_cold
+     - -39.40
+     - -24.16
+     - -23.57
+   * - slow_hot
+     - -39.09
+     - -23.93
+     - -22.45
+   * - fast_hot
+     - -42.86
+     - -25.41
+     - -24.94
+
 .. grids end
 
 The clock lines are read at RFIN across the 50 Ohm source (the antenna side of the board's coupling capacitor) and at RFOUT across the 50 Ohm load, with every tone off. Every 1/(8·fs) one path's switches open and the next path's close, and the channel charge of that exchange reaches both ports, so the lines at 8·fs and 16·fs are the largest. The non-overlap gap that the notch needs keeps the two edges apart, so the single-ended filter cannot cancel them. Against the receiver spurious limits of short-range devices (-57 dBm below 1 GHz, -47 dBm above), the board must add the difference between the line in these tables and the limit, between RFIN and the antenna: up to about 22 dB above 1 GHz, and about 12 dB below 1 GHz at fs = 100 MHz, where 8·fs lies below 1 GHz.

@@ -165,10 +165,10 @@ def cpu_table(run, style="md"):
 
 
 def replace_between(text, begin, end, lines, path):
-    pattern = re.compile(rf"({re.escape(begin)}\n).*?(\n{re.escape(end)})", re.S)
+    pattern = re.compile(rf"({re.escape(begin)}\n).*?({re.escape(end)})", re.S)
     if not pattern.search(text):
         raise ValueError(f"{path}: no {begin} ... {end} markers")
-    return pattern.sub(lambda match: match.group(1) + "\n".join(lines) + match.group(2), text)
+    return pattern.sub(lambda match: match.group(1) + "\n".join(lines) + "\n" + match.group(2), text)
 
 
 def main():
