@@ -59,6 +59,7 @@ $(VENV)/klayout: $(VENV)/done
 	touch $@
 CORE_GDS := build/layout/notch_core.gds
 CORE_VIEW := build/layout/notch_core_extracted.spice
+CORE_WIRES := build/layout/notch_core_wires.json
 CORE_SCHEMATIC := spice/notch_core.spice spice/switch_core.spice spice/bias.spice spice/test_mux.spice
 
 layout: $(CORE_GDS)
@@ -66,12 +67,13 @@ layout: $(CORE_GDS)
 $(CORE_GDS): layout/notch_core.py spice/switch_core.spice spice/bias.spice $(KLAYOUT_DEPENDS) | check-kit
 	$(KLAYOUT_PYTHON) layout/notch_core.py $@
 
-# Magic's netlist of the core with each transistor's fingers merged
+# Magic's netlist of the core with each transistor's fingers merged, and the layout script's
+# wire resistances at each switch's port and gate (the layout script writes them beside the GDS)
 extracted: $(CORE_VIEW)
 
 $(CORE_VIEW): $(CORE_GDS) layout/merge_fingers.py $(CORE_SCHEMATIC) $(VENV)/done
 	signoff extract signoff/notch_core.toml -D view= --to build/layout/magic --out build/layout/magic.log
-	$(PYTHON) layout/merge_fingers.py build/layout/magic/notch_core.spice $@
+	$(PYTHON) layout/merge_fingers.py --wires $(CORE_WIRES) build/layout/magic/notch_core.spice $@
 
 # Picture of the core for the documents
 picture: $(CORE_GDS)

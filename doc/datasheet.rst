@@ -1,7 +1,7 @@
 stopnotch datasheet
 ===================
 
-stopnotch is a clock-tunable eight-path passive notch filter for a 50 Ohm single-ended RF input on IHP SG13G2. A clock at 8·fs places a notch of at least 15 dB at fs anywhere from 100 to 450 MHz, for example on a 433 MHz transmitter while the receiver listens at 402 to 405 MHz. Each path is a switch, a 20 pF MIM capacitor and a second switch in series between RFIN and RFOUT. A self-recovering one-hot ring counter and eight tapered phase drivers close one path per clock period. A test mode measures every switch four-wire through a transmission-gate mux. The block diagram is in the README.
+stopnotch is a clock-tunable eight-path passive notch filter for a 50 Ohm single-ended RF input on IHP SG13G2. A clock at 8·fs places a notch of at least 15 dB at fs anywhere from 100 to 450 MHz, for example on a 433 MHz transmitter while the receiver listens at 402 to 405 MHz. Each path is a switch, a 20 pF MIM capacitor and a second switch in series between RFIN and RFOUT. A one-hot ring counter and eight tapered phase drivers close one path per clock period. A test mode measures every switch four-wire through a transmission-gate mux. The block diagram is in the README.
 
 Pins
 ----
@@ -23,7 +23,7 @@ Pins
      - CMOS clock at 8·fs, 0.8 to 3.6 GHz, 0 to VDD with 50 % duty and edges of about 30 ps
    * - RESET_N
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low; hold it low until VDD is up and CLK runs
    * - TEST
      - input
      - high selects test mode
@@ -68,14 +68,14 @@ Operating conditions are 1.08 to 1.32 V and -20 to 85 °C. Every figure below is
 Operation
 ---------
 
-Release RESET_N with TEST low and CLK running. The ring loads one hot stage and the notch settles within about seven envelope time constants (14 to 24 ns each), about 160 ns. CLK must run whenever RUN is high (RESET_N high and TEST low), because the counter's dynamic state leaks away within microseconds when the clock stops. If the ring ever holds no hot stage or two, it returns to one within 16 clock cycles.
+Release RESET_N with TEST low and CLK running. The ring loads one hot stage and the notch settles within about seven envelope time constants (14 to 24 ns each), about 160 ns. CLK must run whenever RUN is high (RESET_N high and TEST low), because the counter's dynamic state leaks away within microseconds when the clock stops. An empty ring, or two ones four stages apart, returns to one hot stage within 16 clock cycles. Two ones in adjacent stages stay at the slow corners, so hold RESET_N low until VDD is up and CLK runs, and pulse it low to restart the ring.
 
 For test mode, stop CLK and raise TEST. Switch 0 (S1 of path 0) is selected at once, and each STROBE edge steps to the next in the order S1 of paths 0 to 7, then S2 of paths 0 to 7. Force about 1 mA into FORCE_P with FORCE_N at the port level and read SENSE_P minus SENSE_N. When TEST falls every select clears without a STROBE edge, and the ring restarts once CLK runs.
 
 Performance
 -----------
 
-Every figure is the worst over the corners, clock rates and mismatch samples of its row. Whole-filter benches simulate the notch core from its extracted layout (Magic's capacitance, fingers merged), and the counter, the drivers, the decoupling and the wiring between them from schematics with estimated wire loads, so ``signoff`` labels these figures as schematic ones. Every whole-filter bench feeds the filter through the package model below. Model figures come from the Python model built from block runs at the same corner.
+Every figure is the worst over the corners, clock rates and mismatch samples of its row. Whole-filter benches simulate the notch core from its extracted layout (Magic's capacitance, fingers merged, the layout script's wire resistances at the switch terminals), and the counter, the drivers, the decoupling and the wiring between them from schematics with estimated wire loads, so ``signoff`` labels these figures as schematic ones. Every whole-filter bench feeds the filter through the package model below. Model figures come from the Python model built from block runs at the same corner.
 
 .. results begin
 
@@ -450,7 +450,7 @@ Worst clock line at RFOUT from 1 GHz to 16 fs (dBm)
 
 .. grids end
 
-The clock lines are read at RFIN across the 50 Ohm source (the antenna side of the board's coupling capacitor) and at RFOUT across the 50 Ohm load, with every tone off. Every 1/(8·fs) one path's switches open and the next path's close, and the channel charge of that exchange reaches both ports, so the lines at 8·fs and 16·fs are the largest. The non-overlap gap that the notch needs keeps the two edges apart, so the single-ended filter cannot cancel them. Against the receiver spurious limits of short-range devices (-57 dBm below 1 GHz, -47 dBm above), the board must add the difference between the line in these tables and the limit, between RFIN and the antenna: up to about 22 dB above 1 GHz, and about 12 dB below 1 GHz at fs = 100 MHz, where 8·fs lies below 1 GHz.
+The clock lines are read at RFIN across the 50 Ohm source (the antenna side of the board's coupling capacitor) and at RFOUT across the 50 Ohm load, with every tone off. Every 1/(8·fs) one path's switches open and the next path's close, and the channel charge of that exchange reaches both ports, so the lines at 8·fs and 16·fs are the largest. The non-overlap gap that the notch needs keeps the two edges apart, so the single-ended filter cannot cancel them. Against the receiver spurious limits of short-range devices (-57 dBm below 1 GHz, -47 dBm above), the board must add the difference between the line in these tables and the limit, between RFIN and the antenna: up to about 22 dB above 1 GHz. The lines at fs = 100 MHz are read on a 39 ps grid, which reads the 8·fs line low, so they are lower bounds.
 
 
 Integration
@@ -510,9 +510,9 @@ The single-ended filter also notches near 2·fs and 3·fs (model at tt: 15.6 and
    * - 402 to 405
      - the clock at fs itself in the band
 
-The extraction holds capacitance only. The layout script's hand estimate of wire resistance is 0.482 to 0.492 Ohm per path (0.77 to 0.78 Ohm with the switches' finger metal), and each phase line has 2.88 Ohm to S1 and 3.63 Ohm to S2 inside the core.
+The extraction holds capacitance only. The layout script's hand estimate of wire resistance is 0.972 to 0.987 Ohm per path with the plate joins (1.262 to 1.277 Ohm with the switches' finger metal), and each phase line has 2.84 Ohm to S1 and 3.59 Ohm to S2 inside the core. Every whole-filter bench and the core's own four-wire bench simulate these resistances, half of each path's at each of its two port terminals and the phase lines at the switch gates, scaled to the corner's temperature with the metal coefficient of the kit's parasitic resistor model (0.353 % per K).
 
 Not measured
 ------------
 
-Wire resistance is not simulated. The counter, drivers and controller are not drawn. Noise is not simulated. Blocker compression longer than 180 ns and the blocker on the drawn core were not run. The four-wire bench in CI uses the controller's RTL; the routed controller ran in a four-wire record once per corner. Open items are listed in ``signoff/pending``.
+Wire resistance is a hand estimate at typical sheet values, lumped at the switch terminals, not an extraction. The counter, drivers and controller are not drawn. Noise is not simulated. Blocker compression longer than 180 ns and the blocker on the drawn core were not run. The four-wire bench in CI uses the controller's RTL; the routed controller ran in a four-wire record once per corner. Open items are listed in ``signoff/pending``.

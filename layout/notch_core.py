@@ -780,7 +780,10 @@ def main():
     bbox = core.top.dbbox()
     print(f"notch_core: wrote {output}, {bbox.width():.1f} x {bbox.height():.1f} um = "
           f"{bbox.width() * bbox.height() / 1e6:.4f} mm2")
-    report(switch, middle, port, gate, core_top, pads, band)
+    wires = report(switch, middle, port, gate, core_top, pads, band)
+    table = output.with_name(output.stem + "_wires.json")
+    table.write_text(json.dumps(wires, indent=1) + "\n")
+    print(f"notch_core: wrote {table}, the wire resistances that the merged view inserts")
     if arguments.extracted:
         plate_table(arguments.extracted)
 
@@ -960,6 +963,10 @@ def report(switch, middle, port, gate, core_top, pads, band):
           f"Metal3 and Metal4 run to S1 {run_s1:.3f}, to S2 {run_s2:.3f}, gate line vias {gate_line:.3f}")
     print(f"  to S1: {to_s1:.2f} Ohm, to S2: {to_s2:.2f} Ohm, the same in every path (budget 5 Ohm, equal within 1 Ohm); "
           f"the poly straps inside each switch add about {poly:.0f} Ohm (distributed)")
+
+    # Table for the merged view: each path's wires with its finger metal, and the phase line to each gate
+    return {"sheet": "typical", "path_ohm": [round(value, 4) for value in totals],
+            "phase_s1_ohm": round(to_s1, 4), "phase_s2_ohm": round(to_s2, 4)}
 
 
 # Total capacitance of every plate net in an extracted view, couplings to any other net included

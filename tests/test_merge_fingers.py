@@ -132,3 +132,70 @@ def test_plate_garbled_value_fails(tmp_path, layout_script):
 def test_plate_view_missing_fails(tmp_path, layout_script):
     with pytest.raises(SystemExit, match="no such file"):
         layout_script.plate_capacitance(tmp_path / "none.spice")
+
+
+# Wire resistors from the layout script's table
+WIRED = ROOT / "tests" / "cases" / "wired_core.spice"
+WIRES = ROOT / "tests" / "cases" / "wires.json"
+
+
+def wired_view():
+    from merge_fingers import insert_wires, wire_table
+    return insert_wires(WIRED.read_text(), *wire_table(WIRES))
+
+
+def resistors(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("R")}
+
+
+def test_half_path_at_each_port_and_line_at_each_gate():
+    found = resistors(wired_view())
+    assert len(found) == 32
+    assert found["RWPORT1_3"][:3] == ["RFIN", "rfin_s1_3", "0.8"]
+    assert found["RWPORT2_7"][:3] == ["RFOUT", "rfout_s2_7", "1.2"]
+    assert found["RWGATE1_0"][:3] == ["PHASE0", "phase0_s1", "3"]
+    assert found["RWGATE2_0"][:3] == ["PHASE0", "phase0_s2", "4"]
+    assert all(values[3] == "tc1=0.00353" for values in found.values())
+
+
+def test_switch_and_its_sense_pair_share_the_new_node():
+    merged = devices(wired_view())
+    # path 1 is drawn turned round, so its port is the switch's source
+    assert merged["X6"][1:4] == ["a1", "phase1_s1", "rfin_s1_1"]
+    assert merged["X7"][1] == "SENSE_N" and merged["X7"][3] == "rfin_s1_1"
+    assert merged["X8"][1] == "rfin_s1_1"
+    assert merged["X45"][1:4] == ["b7", "phase7_s2", "rfout_s2_7"]
+    assert merged["X46"][3] == "rfout_s2_7" and merged["X47"][1] == "rfout_s2_7"
+
+
+def test_force_gate_and_capacitance_stay_on_the_bus():
+    text = wired_view()
+    assert devices(text)["X48"][3] == "RFIN"
+    assert "Cw1 RFIN VSS 180f" in text
+
+
+def test_missing_sense_pair_fails():
+    from merge_fingers import insert_wires, wire_table
+    text = "\n".join(line for line in WIRED.read_text().splitlines() if not line.startswith("X13 "))
+    with pytest.raises(NetlistError, match="sense"):
+        insert_wires(text, *wire_table(WIRES))
+
+
+def test_missing_switch_fails():
+    from merge_fingers import insert_wires, wire_table
+    text = "\n".join(line for line in WIRED.read_text().splitlines() if not line.startswith("X0 "))
+    with pytest.raises(NetlistError, match="15 of the 16"):
+        insert_wires(text, *wire_table(WIRES))
+
+
+def test_garbled_wire_table_fails(tmp_path):
+    from merge_fingers import wire_table
+    short = tmp_path / "short.json"
+    short.write_text('{"path_ohm": [1.0, 1.0], "phase_s1_ohm": 3, "phase_s2_ohm": 4}')
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"path_ohm": "one"')
+    negative = tmp_path / "negative.json"
+    negative.write_text('{"path_ohm": [1, 1, 1, 1, 1, 1, 1, -1], "phase_s1_ohm": 3, "phase_s2_ohm": 4}')
+    for table in (short, bad, negative, tmp_path / "none.json"):
+        with pytest.raises(NetlistError):
+            wire_table(table)

@@ -7,8 +7,8 @@ stopnotch is a clock-tunable eight-path passive notch filter for the 50 Ω RF in
                 │
         ┌───────▼────────┐ QB0..QB7 ┌──────────────────┐ PHASE0..PHASE7
  RUN ──►│ ring counter   ├─────────►│ 8 phase drivers  ├───────────────┐
-        │ TSPC, one-hot, │ retimed  │ NAND2 + tapered  │               │
-        │ self-recovering│   HOLD_N►│ inverters        │               │
+        │ TSPC, one-hot  │ retimed  │ NAND2 + tapered  │               │
+        │                │   HOLD_N►│ inverters        │               │
         └────────────────┘          └──────────────────┘               │
  RFIN ─┬──────────────────────────────────────────────────────┐        │
        │  path k: S1k ── Ak ══ Ck ══ Bk ── S2k   (k = 0..7)    │◄───────┘
@@ -22,7 +22,7 @@ The switch core, the bias and the test mux form the notch core, which is drawn b
 
 ## Results
 
-Every figure below is the worst over the corners, the clock rates and the mismatch samples of its row. Every whole-filter bench simulated the notch core from its extracted layout (Magic's capacitance, fingers merged) and the counter, the drivers, the decoupling and the wiring between them from their schematics with estimated wire loads, through the package model, so `signoff` labels these figures as schematic ones. The core's own row ran on the extracted core alone. Every open item, with its reason, is in `signoff/pending`.
+Every figure below is the worst over the corners, the clock rates and the mismatch samples of its row. Every whole-filter bench simulated the notch core from its extracted layout (Magic's capacitance, fingers merged, the layout script's wire resistances at the switch terminals) and the counter, the drivers, the decoupling and the wiring between them from their schematics with estimated wire loads, through the package model, so `signoff` labels these figures as schematic ones. The core's own row ran on the extracted core alone. Every open item, with its reason, is in `signoff/pending`.
 
 <!-- results begin -->
 From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (spec/values.csv), written by doc/results.py.
@@ -132,7 +132,7 @@ The other targets are records, which CI does not run:
 | Block | File | Content |
 |---|---|---|
 | Ring counter | `spice/counter.spice` | clock buffer, RUN synchroniser, eight TSPC stages on a shared evaluation foot, the start load and kill device in stage 0 only, empty-ring and extra-one checks, a clocked retimer and three tapered QB inverters on every stage, wire estimates on its clock nets (277 transistors) |
-| Phase driver | `spice/phase_driver.spice` | NAND2(QB, HOLD_N) and four tapered inverters to 160/80 µm, PHASE = QB low or HOLD |
+| Phase driver | `spice/phase_driver.spice` | NAND2(QB, HOLD_N) and four tapered inverters to 160/40 µm, the weak pull-down placing the fall after the next phase's rise, PHASE = QB low or HOLD |
 | Switch core | `spice/switch_core.spice` | 16 sg13_lv_nmos switches of 120 µm, 8 path capacitors of 4 cap_cmim units of 5 pF |
 | Decoupling | `spice/decap.spice` | 39 pF of cap_cmim across the supply and two damped sections of 23.4 pF behind 10.2 Ω rppd, beside the drivers and the counter |
 | Bias | `spice/bias.spice` | rppd divider to 0.075·VDD with MIM decoupling, rppd feeds to both ports |
@@ -148,7 +148,7 @@ The controller acts in the normal-mode whole-filter benches as its RTL, through 
 
 The core is 614.4 × 501.7 µm (0.308 mm²). The 32 capacitor units form a common-centroid array in eight columns: path k has two units in column k above the spine and two in column 7 - k below a band of join tracks, so every path's four units are centred on the array's centre. Both switches of path k and their mux tiles stay whole in column k on the spine, and the plates of a path's two columns are joined by TopMetal2 tracks in the band, each sized so that every path has about 0.30 Ω of joins. The script reads its via sizes, spaces, enclosures and grid by name from the kit's rule files and places the kit's `via_stack` cell in the pads that reach TopMetal1. The drawn core passes DRC and LVS in `signoff/notch_core.toml`, whose own row measures the 16 switches four-wire on the extracted core alone.
 
-The extraction holds capacitance only, so the wire resistance comes from the layout script's own table, a hand estimate from the drawn widths and lengths with the kit's typical sheet and via resistances (design note on the common-centroid core):
+The extraction holds capacitance only, so the wire resistance comes from the layout script's own table, a hand estimate from the drawn widths and lengths with the kit's typical sheet and via resistances (design note on the common-centroid core). `make extracted` inserts it into the merged view: half of each path's resistance with its finger metal between each port bus and the switch's own terminal, which also holds that switch's sense tap, and each phase line at its switch's gate, all with the 0.353 % per K metal coefficient of the kit's parasitic resistor model, so every bench simulates it at its corner's temperature.
 
 | Path | Wires with the joins, port to port | With the switches' finger metal |
 |---|---|---|
@@ -163,7 +163,7 @@ The budget is 1.0 Ω a path with the joins, equal within 0.2 Ω. The plates of t
 
 ## Test mode
 
-While TEST is high the controller holds RUN low, so the counter is cleared and CLK must be stopped. Switch 0 is selected as soon as TEST rises, and each rising STROBE edge steps to the next switch in the order S1 of paths 0 to 7, then S2 of paths 0 to 7. The selected path is held on through its NAND, the force gates connect the switch's plate to FORCE_P and its port to FORCE_N, and the switch's own sense pair connects its two terminals to SENSE_P and SENSE_N. Force about 1 mA with FORCE_N at the port level (0.075·VDD) and read the sense voltage. When TEST falls, every select clears at once, without a STROBE edge, and the ring restarts with one hot phase. Keep CLK running whenever RUN is high, because TSPC state leaks away within microseconds once the clock stops. If the ring ever holds no one or two ones, it returns to one hot stage within 16 clock cycles by itself.
+While TEST is high the controller holds RUN low, so the counter is cleared and CLK must be stopped. Switch 0 is selected as soon as TEST rises, and each rising STROBE edge steps to the next switch in the order S1 of paths 0 to 7, then S2 of paths 0 to 7. The selected path is held on through its NAND, the force gates connect the switch's plate to FORCE_P and its port to FORCE_N, and the switch's own sense pair connects its two terminals to SENSE_P and SENSE_N. Force about 1 mA with FORCE_N at the port level (0.075·VDD) and read the sense voltage. When TEST falls, every select clears at once, without a STROBE edge, and the ring restarts with one hot phase. Keep CLK running whenever RUN is high, because TSPC state leaks away within microseconds once the clock stops. An empty ring, or two ones four stages apart, returns to one hot stage within 16 clock cycles. Two ones in adjacent stages stay at the slow corners, so hold RESET_N low until VDD is up and CLK runs, and pulse it low to restart the ring.
 
 ## Benches
 
