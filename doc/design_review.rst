@@ -147,3 +147,8 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - serious
      - Path k's upper pair in column k and its lower pair in column 7 - k, each switch and mux tile whole in its column, the plates of a path's two columns joined on TopMetal2.
      - DRC, LVS and core_switch_match (``signoff/notch_core.toml``), the layout script's resistance table (0.972 to 0.987 Ohm a path) and plate table (within 4.4 and 6.6%), ``port_capacitance`` (1.292 and 1.291 pF) and every row of ``signoff/stopnotch.toml`` on the new core (design note on the common-centroid core).
+   * - X1
+     - Loss at slow_hot, 450 MHz passed only because the view held no wire resistance. With it, the notch run read 3.57 dB.
+     - serious
+     - Wire resistances in the merged view, and a 40 um driver pull-down that widens the conduction window.
+     - Row insertion_loss at every corner on the wired view.
