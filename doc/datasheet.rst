@@ -79,7 +79,7 @@ Every figure is the worst over the corners, clock rates and mismatch samples of 
 
 .. results begin
 
-From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (``spec/values.csv``), written by ``doc/results.py``.
+From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/values.csv``), written by ``doc/results.py``.
 
 .. list-table::
    :header-rows: 1
@@ -91,32 +91,32 @@ From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (``spec/value
      - Kind
    * - Notch rejection at fs = 400 MHz against fs + 60 MHz, typical
      - ≥ 15 dB
-     - 25.36 dB
+     - 24.23 dB
      - tt, 400 MHz
      - limit, schematic
    * - Notch rejection at fs = 400 MHz against fs + 60 MHz
      - ≥ 15 dB
-     - 22.96 dB
+     - 22.17 dB
      - fast_hot, 400 MHz
      - limit, schematic
    * - Notch rejection at fs = 100 MHz and 450 MHz against fs + 60 MHz
      - ≥ 12 dB
-     - 22.78 dB
+     - 21.83 dB
      - fast_hot, 450 MHz
      - limit, schematic
    * - Insertion loss at fs - 60 MHz and fs + 60 MHz, worse of the two
      - ≤ 3.5 dB
-     - 3.452 dB
+     - 3.08 dB
      - slow_hot, 450 MHz
      - limit, schematic
    * - S11 at fs - 60 MHz and fs + 60 MHz, worse of the two
      - ≤ -8 dB
-     - -8.589 dB
+     - -8.903 dB
      - slow_hot, 450 MHz
      - limit, schematic
    * - Two-tone IIP3, tones at fs + 60 and fs + 80 MHz, product at fs + 100 MHz
      - ≥ 8 dBm
-     - 10.15 dBm
+     - 10.04 dBm
      - slow_cold, 450 MHz
      - limit, schematic
    * - Four-wire switch resistance in test mode, worst deviation from the mean of its eight, untrimmed
@@ -126,13 +126,13 @@ From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (``spec/value
      - limit, schematic
    * - Supply power at fs = 400 MHz, typical
      - ≤ 10 mW
-     - 9.19 mW
+     - 8.751 mW
      - tt, 400 MHz
      - limit, schematic
    * - Notch rejection at fs = 400 MHz with device mismatch
      - ≥ 15 dB
-     - 25.04 dB
-     - tt, 400 MHz, sample, 1
+     - 24.05 dB
+     - tt, 400 MHz, sample, 2
      - limit, schematic
    * - Phase errors after reset release, clock at 3.6 GHz
      - ≤ 0
@@ -141,7 +141,7 @@ From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (``spec/value
      - limit, schematic
    * - Model notch depth against the transistors at fs = 400 MHz
      - ≤ 2 dB
-     - 1.365 dB
+     - 1.079 dB
      - fast_hot, 400 MHz
      - limit, schematic
    * - Controller bench failures, reset test included
@@ -166,22 +166,22 @@ From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (``spec/value
      - limit, configured
    * - Notch rejection at fs = 400 MHz, typical
      - ≥ 20 dB
-     - 25.36 dB
+     - 24.23 dB
      - tt, 400 MHz
      - stretch, schematic
    * - Model noise-figure estimate in the passband
      - ≤ 4 dB
-     - 1.917 dB
+     - 1.758 dB
      - tt, 400 MHz
      - stretch, schematic
    * - Insertion loss at fs - 60 and fs + 60 MHz in the model built from the block runs, worse of the two
      - ≤ 3.5 dB
-     - 3.346 dB
+     - 2.919 dB
      - slow_hot, 400 MHz
      - limit, schematic
    * - Notch rejection at fs = 400 MHz against fs + 60 MHz in the model built from the block runs
      - ≥ 15 dB
-     - 24.31 dB
+     - 23.37 dB
      - fast_hot, 400 MHz
      - limit, schematic
    * - Controller outputs on transistors in test mode: the held path, the selects and RUN after each strobe and after TEST falls
@@ -191,17 +191,17 @@ From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (``spec/value
      - limit, schematic
    * - Supply power at fs = 400 MHz, typical, against the 8 mW design target
      - ≤ 8 mW
-     - 9.19 mW
+     - 8.751 mW
      - tt, 400 MHz
      - limit, schematic
    * - Supply power at fs = 450 MHz, typical, against the 9 mW design target
      - ≤ 9 mW
-     - 10.27 mW
+     - 9.78 mW
      - tt, 450 MHz
      - limit, schematic
    * - Supply power at every fs and corner of the notch rows, against the typical row's 10 mW
      - ≤ 10 mW
-     - 13.3 mW
+     - 12.6 mW
      - fast_hot, 450 MHz
      - stretch, schematic
    * - Four-wire switch resistance in test mode, worst deviation from the mean of its eight, nominal devices
@@ -231,48 +231,48 @@ From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (``spec/value
      - limit, schematic
    * - On-die VDD less VSS at the drivers through the package model, peak to peak from 70 ns after the clock starts to the end of the run
      - ≤ 60 mV
-     - 49.37 mV
+     - 46.74 mV
      - fast_hot, 100 MHz
      - limit, schematic
    * - Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off
      - ≤ -57 dBm
-     - -43.48 dBm
+     - -46.07 dBm
      - slow_hot, 100 MHz
      - stretch, schematic
    * - Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off, with device mismatch
      - ≤ -57 dBm
-     - -57.06 dBm
+     - -58.54 dBm
      - tt, 400 MHz, sample, 2
      - stretch, schematic
    * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off
      - ≤ -47 dBm
-     - -22.14 dBm
+     - -24.43 dBm
      - tt, 450 MHz
      - stretch, schematic
    * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off, with device mismatch
      - ≤ -47 dBm
-     - -24.66 dBm
-     - tt, 400 MHz, sample, 4
+     - -27.54 dBm
+     - tt, 400 MHz, sample, 3
      - stretch, schematic
    * - Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off
      - ≤ -57 dBm
-     - -43.38 dBm
+     - -46 dBm
      - slow_hot, 100 MHz
      - stretch, schematic
    * - Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off, with device mismatch
      - ≤ -57 dBm
-     - -56.37 dBm
+     - -58.11 dBm
      - tt, 400 MHz, sample, 2
      - stretch, schematic
    * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off
      - ≤ -47 dBm
-     - -22.1 dBm
+     - -24.41 dBm
      - tt, 450 MHz
      - stretch, schematic
    * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off, with device mismatch
      - ≤ -47 dBm
-     - -24.68 dBm
-     - tt, 400 MHz, sample, 4
+     - -27.57 dBm
+     - tt, 400 MHz, sample, 3
      - stretch, schematic
 
 .. results end
@@ -290,7 +290,7 @@ Power, supply and clock lines
 
 .. grids begin
 
-From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores), written by ``doc/results.py``. Each figure is the nominal run's, from the extracted core with the counter and drivers from schematics.
+From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores), written by ``doc/results.py``. Each figure is the nominal run's, from the extracted core with the counter and drivers from schematics.
 
 Supply power (mW)
 
@@ -302,21 +302,21 @@ Supply power (mW)
      - 400 MHz
      - 450 MHz
    * - tt
-     - 2.34
-     - 9.19
-     - 10.27
+     - 2.23
+     - 8.75
+     - 9.78
    * - slow_cold
-     - 1.82
-     - 7.07
-     - 7.88
+     - 1.74
+     - 6.74
+     - 7.51
    * - slow_hot
-     - 1.81
-     - 7.02
-     - 7.81
+     - 1.73
+     - 6.69
+     - 7.44
    * - fast_hot
-     - 3.03
-     - 11.86
-     - 13.30
+     - 2.87
+     - 11.23
+     - 12.60
 
 Supply bounce at the drivers, peak to peak (mV)
 
@@ -328,21 +328,21 @@ Supply bounce at the drivers, peak to peak (mV)
      - 400 MHz
      - 450 MHz
    * - tt
-     - 36.15
-     - 18.89
-     - 18.17
+     - 34.56
+     - 18.12
+     - 17.51
    * - slow_cold
-     - 26.35
-     - 13.09
-     - 11.83
+     - 25.30
+     - 13.20
+     - 11.37
    * - slow_hot
-     - 25.90
-     - 12.86
-     - 11.12
+     - 24.93
+     - 12.85
+     - 10.94
    * - fast_hot
-     - 49.37
-     - 27.14
-     - 27.85
+     - 46.74
+     - 25.44
+     - 26.40
 
 Worst clock line at RFIN below 1 GHz (dBm)
 
@@ -354,21 +354,21 @@ Worst clock line at RFIN below 1 GHz (dBm)
      - 400 MHz
      - 450 MHz
    * - tt
-     - -50.09
-     - -70.07
-     - -71.59
+     - -55.94
+     - -70.44
+     - -71.71
    * - slow_cold
-     - -43.81
-     - -76.38
-     - -83.10
+     - -46.28
+     - -76.46
+     - -71.30
    * - slow_hot
-     - -43.48
-     - -71.54
-     - -78.10
+     - -46.07
+     - -77.02
+     - -76.58
    * - fast_hot
-     - -55.89
-     - -70.35
-     - -69.23
+     - -62.29
+     - -65.09
+     - -63.96
 
 Worst clock line at RFIN from 1 GHz to 16 fs (dBm)
 
@@ -380,21 +380,21 @@ Worst clock line at RFIN from 1 GHz to 16 fs (dBm)
      - 400 MHz
      - 450 MHz
    * - tt
-     - -40.59
-     - -24.63
-     - -22.14
+     - -44.28
+     - -27.52
+     - -24.43
    * - slow_cold
-     - -39.49
-     - -24.23
-     - -23.63
+     - -42.45
+     - -26.15
+     - -26.27
    * - slow_hot
-     - -39.17
-     - -24.01
-     - -22.51
+     - -42.26
+     - -26.36
+     - -25.08
    * - fast_hot
-     - -42.87
-     - -25.42
-     - -24.94
+     - -47.91
+     - -29.84
+     - -29.37
 
 Worst clock line at RFOUT below 1 GHz (dBm)
 
@@ -406,21 +406,21 @@ Worst clock line at RFOUT below 1 GHz (dBm)
      - 400 MHz
      - 450 MHz
    * - tt
-     - -49.96
-     - -64.18
-     - -76.82
+     - -55.83
+     - -71.78
+     - -73.24
    * - slow_cold
-     - -43.69
-     - -72.50
-     - -71.20
+     - -46.19
+     - -73.53
+     - -71.60
    * - slow_hot
-     - -43.38
-     - -69.60
-     - -67.48
+     - -46.00
+     - -73.20
+     - -70.05
    * - fast_hot
-     - -55.81
-     - -70.65
-     - -68.25
+     - -62.08
+     - -66.05
+     - -64.17
 
 Worst clock line at RFOUT from 1 GHz to 16 fs (dBm)
 
@@ -432,21 +432,21 @@ Worst clock line at RFOUT from 1 GHz to 16 fs (dBm)
      - 400 MHz
      - 450 MHz
    * - tt
-     - -40.53
-     - -24.60
-     - -22.10
+     - -44.24
+     - -27.51
+     - -24.41
    * - slow_cold
-     - -39.40
-     - -24.16
-     - -23.57
+     - -42.38
+     - -26.10
+     - -26.25
    * - slow_hot
-     - -39.09
-     - -23.93
-     - -22.45
+     - -42.21
+     - -26.32
+     - -25.05
    * - fast_hot
-     - -42.86
-     - -25.41
-     - -24.94
+     - -47.93
+     - -29.84
+     - -29.38
 
 .. grids end
 

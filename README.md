@@ -25,65 +25,65 @@ The switch core, the bias and the test mux form the notch core, which is drawn b
 Every figure below is the worst over the corners, the clock rates and the mismatch samples of its row. Every whole-filter bench simulated the notch core from its extracted layout (Magic's capacitance, fingers merged, the layout script's wire resistances at the switch terminals) and the counter, the drivers, the decoupling and the wiring between them from their schematics with estimated wire loads, through the package model, so `signoff` labels these figures as schematic ones. The core's own row ran on the extracted core alone. Every open item, with its reason, is in `signoff/pending`.
 
 <!-- results begin -->
-From the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores) (spec/values.csv), written by doc/results.py.
+From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (spec/values.csv), written by doc/results.py.
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
-| Notch rejection at fs = 400 MHz against fs + 60 MHz, typical | ≥ 15 dB | 25.36 dB | tt, 400 MHz | limit, schematic |
-| Notch rejection at fs = 400 MHz against fs + 60 MHz | ≥ 15 dB | 22.96 dB | fast_hot, 400 MHz | limit, schematic |
-| Notch rejection at fs = 100 MHz and 450 MHz against fs + 60 MHz | ≥ 12 dB | 22.78 dB | fast_hot, 450 MHz | limit, schematic |
-| Insertion loss at fs - 60 MHz and fs + 60 MHz, worse of the two | ≤ 3.5 dB | 3.452 dB | slow_hot, 450 MHz | limit, schematic |
-| S11 at fs - 60 MHz and fs + 60 MHz, worse of the two | ≤ -8 dB | -8.589 dB | slow_hot, 450 MHz | limit, schematic |
-| Two-tone IIP3, tones at fs + 60 and fs + 80 MHz, product at fs + 100 MHz | ≥ 8 dBm | 10.15 dBm | slow_cold, 450 MHz | limit, schematic |
+| Notch rejection at fs = 400 MHz against fs + 60 MHz, typical | ≥ 15 dB | 24.23 dB | tt, 400 MHz | limit, schematic |
+| Notch rejection at fs = 400 MHz against fs + 60 MHz | ≥ 15 dB | 22.17 dB | fast_hot, 400 MHz | limit, schematic |
+| Notch rejection at fs = 100 MHz and 450 MHz against fs + 60 MHz | ≥ 12 dB | 21.83 dB | fast_hot, 450 MHz | limit, schematic |
+| Insertion loss at fs - 60 MHz and fs + 60 MHz, worse of the two | ≤ 3.5 dB | 3.08 dB | slow_hot, 450 MHz | limit, schematic |
+| S11 at fs - 60 MHz and fs + 60 MHz, worse of the two | ≤ -8 dB | -8.903 dB | slow_hot, 450 MHz | limit, schematic |
+| Two-tone IIP3, tones at fs + 60 and fs + 80 MHz, product at fs + 100 MHz | ≥ 8 dBm | 10.04 dBm | slow_cold, 450 MHz | limit, schematic |
 | Four-wire switch resistance in test mode, worst deviation from the mean of its eight, untrimmed | ≤ 15 % | 2.831 % | fast_hot, sample, 1 | limit, schematic |
-| Supply power at fs = 400 MHz, typical | ≤ 10 mW | 9.19 mW | tt, 400 MHz | limit, schematic |
-| Notch rejection at fs = 400 MHz with device mismatch | ≥ 15 dB | 25.04 dB | tt, 400 MHz, sample, 1 | limit, schematic |
+| Supply power at fs = 400 MHz, typical | ≤ 10 mW | 8.751 mW | tt, 400 MHz | limit, schematic |
+| Notch rejection at fs = 400 MHz with device mismatch | ≥ 15 dB | 24.05 dB | tt, 400 MHz, sample, 2 | limit, schematic |
 | Phase errors after reset release, clock at 3.6 GHz | ≤ 0 | 0 | tt, 450 MHz | limit, schematic |
-| Model notch depth against the transistors at fs = 400 MHz | ≤ 2 dB | 1.365 dB | fast_hot, 400 MHz | limit, schematic |
+| Model notch depth against the transistors at fs = 400 MHz | ≤ 2 dB | 1.079 dB | fast_hot, 400 MHz | limit, schematic |
 | Controller bench failures, reset test included | ≤ 0 | 0 | tt | limit, configured |
 | Controller worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.0201 ns | tt | limit, configured |
 | Controller worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.2673 ns | tt | limit, configured |
 | Controller routing violations | ≤ 0 | 0 | tt | limit, configured |
-| Notch rejection at fs = 400 MHz, typical | ≥ 20 dB | 25.36 dB | tt, 400 MHz | stretch, schematic |
-| Model noise-figure estimate in the passband | ≤ 4 dB | 1.917 dB | tt, 400 MHz | stretch, schematic |
-| Insertion loss at fs - 60 and fs + 60 MHz in the model built from the block runs, worse of the two | ≤ 3.5 dB | 3.346 dB | slow_hot, 400 MHz | limit, schematic |
-| Notch rejection at fs = 400 MHz against fs + 60 MHz in the model built from the block runs | ≥ 15 dB | 24.31 dB | fast_hot, 400 MHz | limit, schematic |
+| Notch rejection at fs = 400 MHz, typical | ≥ 20 dB | 24.23 dB | tt, 400 MHz | stretch, schematic |
+| Model noise-figure estimate in the passband | ≤ 4 dB | 1.758 dB | tt, 400 MHz | stretch, schematic |
+| Insertion loss at fs - 60 and fs + 60 MHz in the model built from the block runs, worse of the two | ≤ 3.5 dB | 2.919 dB | slow_hot, 400 MHz | limit, schematic |
+| Notch rejection at fs = 400 MHz against fs + 60 MHz in the model built from the block runs | ≥ 15 dB | 23.37 dB | fast_hot, 400 MHz | limit, schematic |
 | Controller outputs on transistors in test mode: the held path, the selects and RUN after each strobe and after TEST falls | ≤ 0 | 0 | tt, 450 MHz | limit, schematic |
-| Supply power at fs = 400 MHz, typical, against the 8 mW design target | ≤ 8 mW | 9.19 mW | tt, 400 MHz | limit, schematic |
-| Supply power at fs = 450 MHz, typical, against the 9 mW design target | ≤ 9 mW | 10.27 mW | tt, 450 MHz | limit, schematic |
-| Supply power at every fs and corner of the notch rows, against the typical row's 10 mW | ≤ 10 mW | 13.3 mW | fast_hot, 450 MHz | stretch, schematic |
+| Supply power at fs = 400 MHz, typical, against the 8 mW design target | ≤ 8 mW | 8.751 mW | tt, 400 MHz | limit, schematic |
+| Supply power at fs = 450 MHz, typical, against the 9 mW design target | ≤ 9 mW | 9.78 mW | tt, 450 MHz | limit, schematic |
+| Supply power at every fs and corner of the notch rows, against the typical row's 10 mW | ≤ 10 mW | 12.6 mW | fast_hot, 450 MHz | stretch, schematic |
 | Four-wire switch resistance in test mode, worst deviation from the mean of its eight, nominal devices | ≤ 15 % | 0.4036 % | slow_hot | limit, schematic |
 | Periods without exactly one hot phase, from 16 clock cycles after a start with no one in the ring | ≤ 0 | 0 | tt, case=1 | limit, schematic |
 | Periods without exactly one hot phase, from 16 clock cycles after a start with two ones in the ring | ≤ 0 | 0 | tt, case=2 | limit, schematic |
 | Periods without exactly one hot phase, from 16 clock cycles after a start with the first synchroniser node at mid-rail | ≤ 0 | 0 | tt, case=3 | limit, schematic |
 | Periods without exactly one hot phase, from 16 clock cycles after the start and after a 1 us clock stop | ≤ 0 | 0 | tt, case=4 | limit, schematic |
-| On-die VDD less VSS at the drivers through the package model, peak to peak from 70 ns after the clock starts to the end of the run | ≤ 60 mV | 49.37 mV | fast_hot, 100 MHz | limit, schematic |
-| Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off | ≤ -57 dBm | -43.48 dBm | slow_hot, 100 MHz | stretch, schematic |
-| Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off, with device mismatch | ≤ -57 dBm | -57.06 dBm | tt, 400 MHz, sample, 2 | stretch, schematic |
-| Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off | ≤ -47 dBm | -22.14 dBm | tt, 450 MHz | stretch, schematic |
-| Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off, with device mismatch | ≤ -47 dBm | -24.66 dBm | tt, 400 MHz, sample, 4 | stretch, schematic |
-| Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off | ≤ -57 dBm | -43.38 dBm | slow_hot, 100 MHz | stretch, schematic |
-| Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off, with device mismatch | ≤ -57 dBm | -56.37 dBm | tt, 400 MHz, sample, 2 | stretch, schematic |
-| Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off | ≤ -47 dBm | -22.1 dBm | tt, 450 MHz | stretch, schematic |
-| Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off, with device mismatch | ≤ -47 dBm | -24.68 dBm | tt, 400 MHz, sample, 4 | stretch, schematic |
+| On-die VDD less VSS at the drivers through the package model, peak to peak from 70 ns after the clock starts to the end of the run | ≤ 60 mV | 46.74 mV | fast_hot, 100 MHz | limit, schematic |
+| Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off | ≤ -57 dBm | -46.07 dBm | slow_hot, 100 MHz | stretch, schematic |
+| Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off, with device mismatch | ≤ -57 dBm | -58.54 dBm | tt, 400 MHz, sample, 2 | stretch, schematic |
+| Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off | ≤ -47 dBm | -24.43 dBm | tt, 450 MHz | stretch, schematic |
+| Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off, with device mismatch | ≤ -47 dBm | -27.54 dBm | tt, 400 MHz, sample, 3 | stretch, schematic |
+| Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off | ≤ -57 dBm | -46 dBm | slow_hot, 100 MHz | stretch, schematic |
+| Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off, with device mismatch | ≤ -57 dBm | -58.11 dBm | tt, 400 MHz, sample, 2 | stretch, schematic |
+| Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off | ≤ -47 dBm | -24.41 dBm | tt, 450 MHz | stretch, schematic |
+| Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off, with device mismatch | ≤ -47 dBm | -27.57 dBm | tt, 400 MHz, sample, 3 | stretch, schematic |
 <!-- results end -->
 
 The CPU time of each bench, from the analysis time that ngspice printed in each run's log:
 
 <!-- cpu begin -->
-From the ngspice logs of the clean-clone CI run of commit b5e4bd2 (.ci/run on 8 cores), written by doc/results.py. ngspice analysis in all: 561.0 CPU minutes.
+From the ngspice logs of the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores), written by doc/results.py. ngspice analysis in all: 344.2 CPU minutes.
 
 | Bench | Runs | CPU minutes per run | CPU minutes in all |
 |---|---|---|---|
-| faults | 8 | 0.24 to 0.76 | 4.1 |
-| fourwire | 36 | 0.43 to 1.60 | 26.6 |
-| iip3 | 8 | 5.98 to 11.50 | 70.1 |
-| model | 8 | 1.29 to 23.99 | 93.8 |
-| model_blocks | 4 | 1.35 to 1.53 | 5.7 |
-| notch | 16 | 10.53 to 25.60 | 305.6 |
-| ring | 16 | 0.77 to 4.73 | 29.1 |
-| startup | 4 | 6.02 to 7.35 | 26.0 |
-| all | 100 | | 561.0 |
+| faults | 4 | 0.21 to 0.72 | 1.5 |
+| fourwire | 36 | 0.30 to 0.97 | 17.9 |
+| iip3 | 8 | 3.79 to 7.29 | 44.6 |
+| model | 8 | 0.71 to 13.21 | 51.6 |
+| model_blocks | 4 | 0.66 to 0.75 | 2.8 |
+| notch | 16 | 6.21 to 16.46 | 190.8 |
+| ring | 16 | 0.42 to 2.99 | 18.6 |
+| startup | 4 | 3.86 to 4.28 | 16.3 |
+| all | 96 | | 344.2 |
 <!-- cpu end -->
 
 ## Using it
