@@ -126,6 +126,11 @@ RAIL_WIDTH = 0.4
 DEVICE_Y = 24.6
 SWITCH_Y = 31.5
 
+# The mux tile's substrate tie runs up under the switch, so that every part of the switch's
+# N+ active lies within the kit's latch-up distance (LU.b, 20 um) of it: the tie ends 2.9 um
+# below the switch, clear of its gate line, and the switch's far end is 18.7 um from it.
+TIE_TOP = SWITCH_Y - 2.9
+
 # Switch cell
 STRIP = 0.16
 EXTENSION = 0.3
@@ -364,11 +369,14 @@ class Row:
         self.cursor = device["strips"][-1] + 0.15
         return device
 
-    def tap(self, kind):
+    def tap(self, kind, length=None):
         x = self.cursor + 1.0
         if kind == "ntap1":
             self.core.pcell(kind, x, self.y, w=um(1.0), l=um(1.0))
             centre, size = 0.5, 1.0
+        elif length:
+            self.core.pcell(kind, x, self.y, w=um(0.78), l=um(length))
+            centre, size = 0.39, 0.78
         else:
             self.core.pcell(kind, x, self.y)
             centre, size = 0.39, 0.78
@@ -484,7 +492,14 @@ def draw_half(core, switch, select, pad_vias):
     sense_plate_n = row.mos("nmos", 1.0)
     sense_port_n = row.mos("nmos", 1.0)
     inverter_n = row.mos("nmos", 0.5)
-    tie = row.tap("ptap1")
+    tie = row.tap("ptap1", TIE_TOP - y)
+    # Farthest corner of the switch's active (origin_x - finger to origin_x, up to SWITCH_Y + width)
+    # from the 0.78 um wide tie, which is centred on `tie` and ends at TIE_TOP
+    side = max(0.0, (origin_x - finger) - (tie - 0.39), origin_x - (tie + 0.39))
+    core.tie_reach = max(getattr(core, "tie_reach", 0.0), math.hypot(side, SWITCH_Y + width - TIE_TOP))
+    if core.tie_reach > RULES["LU_b"] - 1.0:
+        sys.exit(f"notch_core: the switch's far end is {core.tie_reach:.2f} um from its tie, "
+                 f"not 1 um inside the latch-up distance ({RULES['LU_b']} um)")
     select_x = row.skip(0.9)
     well = row.skip(0.7)
     inverter_p = row.mos("pmos", 1.0)
@@ -780,6 +795,8 @@ def main():
     bbox = core.top.dbbox()
     print(f"notch_core: wrote {output}, {bbox.width():.1f} x {bbox.height():.1f} um = "
           f"{bbox.width() * bbox.height() / 1e6:.4f} mm2")
+    print(f"notch_core: every switch's far end is {core.tie_reach:.2f} um from its substrate tie "
+          f"(LU.b, at most {RULES['LU_b']:g} um)")
     wires = report(switch, middle, port, gate, core_top, pads, band)
     table = output.with_name(output.stem + "_wires.json")
     table.write_text(json.dumps(wires, indent=1) + "\n")

@@ -148,6 +148,8 @@ The controller acts in the normal-mode whole-filter benches as its RTL, through 
 
 The core is 614.4 × 501.7 µm (0.308 mm²). The 32 capacitor units form a common-centroid array in eight columns: path k has two units in column k above the spine and two in column 7 - k below a band of join tracks, so every path's four units are centred on the array's centre. Both switches of path k and their mux tiles stay whole in column k on the spine, and the plates of a path's two columns are joined by TopMetal2 tracks in the band, each sized so that every path has about 0.30 Ω of joins. The script reads its via sizes, spaces, enclosures and grid by name from the kit's rule files and places the kit's `via_stack` cell in the pads that reach TopMetal1. The drawn core passes DRC and LVS in `signoff/notch_core.toml`, whose own row measures the 16 switches four-wire on the extracted core alone.
 
+Each mux tile's substrate tie is a 0.78 × 4.0 µm strip that runs up to 2.9 µm below its switch, so that every part of the switch's N+ active lies within 18.66 µm of a tie, against the kit's latch-up distance of 20 µm (LU.b); the layout script prints this distance and stops if it comes within 1 µm of the rule. The kit's KLayout deck judges LU.b on each active region as a whole, so its pass in `signoff/notch_core.toml` does not show this; the distance to each part was also measured on the GDS with a short KLayout script outside the project (18.66 µm at the worst corner of every switch).
+
 The extraction holds capacitance only, so the wire resistance comes from the layout script's own table, a hand estimate from the drawn widths and lengths with the kit's typical sheet and via resistances (design note on the common-centroid core). `make extracted` inserts it into the merged view: half of each path's resistance with its finger metal between each port bus and the switch's own terminal, which also holds that switch's sense tap, and each phase line at its switch's gate, all with the 0.353 % per K metal coefficient of the kit's parasitic resistor model, so every bench simulates it at its corner's temperature.
 
 | Path | Wires with the joins, port to port | With the switches' finger metal |
