@@ -79,7 +79,7 @@ Every figure is the worst over the corners, clock rates and mismatch samples of 
 
 .. results begin
 
-From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/values.csv``), written by ``doc/results.py``.
+From the clean-clone CI run of commit 704912e (.ci/run on 8 cores) (``spec/values.csv``), written by ``doc/results.py``.
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +91,12 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/value
      - Kind
    * - Notch rejection at fs = 400 MHz against fs + 60 MHz, typical
      - ≥ 15 dB
-     - 24.23 dB
+     - 24.22 dB
      - tt, 400 MHz
      - limit, schematic
    * - Notch rejection at fs = 400 MHz against fs + 60 MHz
      - ≥ 15 dB
-     - 22.17 dB
+     - 22.18 dB
      - fast_hot, 400 MHz
      - limit, schematic
    * - Notch rejection at fs = 100 MHz and 450 MHz against fs + 60 MHz
@@ -141,7 +141,7 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/value
      - limit, schematic
    * - Model notch depth against the transistors at fs = 400 MHz
      - ≤ 2 dB
-     - 1.079 dB
+     - 1.071 dB
      - fast_hot, 400 MHz
      - limit, schematic
    * - Controller bench failures, reset test included
@@ -166,7 +166,7 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/value
      - limit, configured
    * - Notch rejection at fs = 400 MHz, typical
      - ≥ 20 dB
-     - 24.23 dB
+     - 24.22 dB
      - tt, 400 MHz
      - stretch, schematic
    * - Model noise-figure estimate in the passband
@@ -236,7 +236,7 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/value
      - limit, schematic
    * - Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off
      - ≤ -57 dBm
-     - -46.07 dBm
+     - -46.15 dBm
      - slow_hot, 100 MHz
      - stretch, schematic
    * - Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off, with device mismatch
@@ -246,7 +246,7 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/value
      - stretch, schematic
    * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off
      - ≤ -47 dBm
-     - -24.43 dBm
+     - -24.45 dBm
      - tt, 450 MHz
      - stretch, schematic
    * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off, with device mismatch
@@ -256,7 +256,7 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/value
      - stretch, schematic
    * - Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off
      - ≤ -57 dBm
-     - -46 dBm
+     - -46.09 dBm
      - slow_hot, 100 MHz
      - stretch, schematic
    * - Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off, with device mismatch
@@ -266,7 +266,7 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (``spec/value
      - stretch, schematic
    * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off
      - ≤ -47 dBm
-     - -24.41 dBm
+     - -24.42 dBm
      - tt, 450 MHz
      - stretch, schematic
    * - Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off, with device mismatch
@@ -290,7 +290,7 @@ Power, supply and clock lines
 
 .. grids begin
 
-From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores), written by ``doc/results.py``. Each figure is the nominal run's, from the extracted core with the counter and drivers from schematics.
+From the clean-clone CI run of commit 704912e (.ci/run on 8 cores), written by ``doc/results.py``. Each figure is the nominal run's, from the extracted core with the counter and drivers from schematics.
 
 Supply power (mW)
 
@@ -329,11 +329,11 @@ Supply bounce at the drivers, peak to peak (mV)
      - 450 MHz
    * - tt
      - 34.56
-     - 18.12
-     - 17.51
+     - 18.14
+     - 17.48
    * - slow_cold
-     - 25.30
-     - 13.20
+     - 25.29
+     - 13.18
      - 11.37
    * - slow_hot
      - 24.93
@@ -342,7 +342,7 @@ Supply bounce at the drivers, peak to peak (mV)
    * - fast_hot
      - 46.74
      - 25.44
-     - 26.40
+     - 26.39
 
 Worst clock line at RFIN below 1 GHz (dBm)
 
@@ -354,21 +354,21 @@ Worst clock line at RFIN below 1 GHz (dBm)
      - 400 MHz
      - 450 MHz
    * - tt
-     - -55.94
+     - -56.04
      - -70.44
-     - -71.71
+     - -71.34
    * - slow_cold
-     - -46.28
-     - -76.46
+     - -46.43
+     - -76.49
      - -71.30
    * - slow_hot
-     - -46.07
-     - -77.02
+     - -46.15
+     - -76.92
      - -76.58
    * - fast_hot
-     - -62.29
-     - -65.09
-     - -63.96
+     - -62.08
+     - -65.42
+     - -63.93
 
 Worst clock line at RFIN from 1 GHz to 16 fs (dBm)
 
@@ -380,19 +380,19 @@ Worst clock line at RFIN from 1 GHz to 16 fs (dBm)
      - 400 MHz
      - 450 MHz
    * - tt
-     - -44.28
+     - -44.29
      - -27.52
-     - -24.43
+     - -24.45
    * - slow_cold
-     - -42.45
+     - -42.62
      - -26.15
      - -26.27
    * - slow_hot
-     - -42.26
+     - -42.30
      - -26.36
      - -25.08
    * - fast_hot
-     - -47.91
+     - -47.86
      - -29.84
      - -29.37
 
@@ -406,21 +406,21 @@ Worst clock line at RFOUT below 1 GHz (dBm)
      - 400 MHz
      - 450 MHz
    * - tt
-     - -55.83
+     - -55.93
      - -71.78
-     - -73.24
+     - -73.88
    * - slow_cold
-     - -46.19
-     - -73.53
+     - -46.34
+     - -73.52
      - -71.60
    * - slow_hot
-     - -46.00
-     - -73.20
+     - -46.09
+     - -73.14
      - -70.05
    * - fast_hot
-     - -62.08
-     - -66.05
-     - -64.17
+     - -61.86
+     - -66.37
+     - -64.07
 
 Worst clock line at RFOUT from 1 GHz to 16 fs (dBm)
 
@@ -432,20 +432,20 @@ Worst clock line at RFOUT from 1 GHz to 16 fs (dBm)
      - 400 MHz
      - 450 MHz
    * - tt
-     - -44.24
+     - -44.25
      - -27.51
-     - -24.41
+     - -24.42
    * - slow_cold
-     - -42.38
+     - -42.55
      - -26.10
      - -26.25
    * - slow_hot
-     - -42.21
+     - -42.25
      - -26.32
      - -25.05
    * - fast_hot
-     - -47.93
-     - -29.84
+     - -47.88
+     - -29.85
      - -29.38
 
 .. grids end

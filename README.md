@@ -25,12 +25,12 @@ The switch core, the bias and the test mux form the notch core, which is drawn b
 Every figure below is the worst over the corners, the clock rates and the mismatch samples of its row. Every whole-filter bench simulated the notch core from its extracted layout (Magic's capacitance, fingers merged, the layout script's wire resistances at the switch terminals) and the counter, the drivers, the decoupling and the wiring between them from their schematics with estimated wire loads, through the package model, so `signoff` labels these figures as schematic ones. The core's own row ran on the extracted core alone. Every open item, with its reason, is in `signoff/pending`.
 
 <!-- results begin -->
-From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (spec/values.csv), written by doc/results.py.
+From the clean-clone CI run of commit 704912e (.ci/run on 8 cores) (spec/values.csv), written by doc/results.py.
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
-| Notch rejection at fs = 400 MHz against fs + 60 MHz, typical | ≥ 15 dB | 24.23 dB | tt, 400 MHz | limit, schematic |
-| Notch rejection at fs = 400 MHz against fs + 60 MHz | ≥ 15 dB | 22.17 dB | fast_hot, 400 MHz | limit, schematic |
+| Notch rejection at fs = 400 MHz against fs + 60 MHz, typical | ≥ 15 dB | 24.22 dB | tt, 400 MHz | limit, schematic |
+| Notch rejection at fs = 400 MHz against fs + 60 MHz | ≥ 15 dB | 22.18 dB | fast_hot, 400 MHz | limit, schematic |
 | Notch rejection at fs = 100 MHz and 450 MHz against fs + 60 MHz | ≥ 12 dB | 21.83 dB | fast_hot, 450 MHz | limit, schematic |
 | Insertion loss at fs - 60 MHz and fs + 60 MHz, worse of the two | ≤ 3.5 dB | 3.08 dB | slow_hot, 450 MHz | limit, schematic |
 | S11 at fs - 60 MHz and fs + 60 MHz, worse of the two | ≤ -8 dB | -8.903 dB | slow_hot, 450 MHz | limit, schematic |
@@ -39,12 +39,12 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (spec/values.
 | Supply power at fs = 400 MHz, typical | ≤ 10 mW | 8.751 mW | tt, 400 MHz | limit, schematic |
 | Notch rejection at fs = 400 MHz with device mismatch | ≥ 15 dB | 24.05 dB | tt, 400 MHz, sample, 2 | limit, schematic |
 | Phase errors after reset release, clock at 3.6 GHz | ≤ 0 | 0 | tt, 450 MHz | limit, schematic |
-| Model notch depth against the transistors at fs = 400 MHz | ≤ 2 dB | 1.079 dB | fast_hot, 400 MHz | limit, schematic |
+| Model notch depth against the transistors at fs = 400 MHz | ≤ 2 dB | 1.071 dB | fast_hot, 400 MHz | limit, schematic |
 | Controller bench failures, reset test included | ≤ 0 | 0 | tt | limit, configured |
 | Controller worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.0201 ns | tt | limit, configured |
 | Controller worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.2673 ns | tt | limit, configured |
 | Controller routing violations | ≤ 0 | 0 | tt | limit, configured |
-| Notch rejection at fs = 400 MHz, typical | ≥ 20 dB | 24.23 dB | tt, 400 MHz | stretch, schematic |
+| Notch rejection at fs = 400 MHz, typical | ≥ 20 dB | 24.22 dB | tt, 400 MHz | stretch, schematic |
 | Model noise-figure estimate in the passband | ≤ 4 dB | 1.758 dB | tt, 400 MHz | stretch, schematic |
 | Insertion loss at fs - 60 and fs + 60 MHz in the model built from the block runs, worse of the two | ≤ 3.5 dB | 2.919 dB | slow_hot, 400 MHz | limit, schematic |
 | Notch rejection at fs = 400 MHz against fs + 60 MHz in the model built from the block runs | ≥ 15 dB | 23.37 dB | fast_hot, 400 MHz | limit, schematic |
@@ -58,32 +58,32 @@ From the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores) (spec/values.
 | Periods without exactly one hot phase, from 16 clock cycles after a start with the first synchroniser node at mid-rail | ≤ 0 | 0 | tt, case=3 | limit, schematic |
 | Periods without exactly one hot phase, from 16 clock cycles after the start and after a 1 us clock stop | ≤ 0 | 0 | tt, case=4 | limit, schematic |
 | On-die VDD less VSS at the drivers through the package model, peak to peak from 70 ns after the clock starts to the end of the run | ≤ 60 mV | 46.74 mV | fast_hot, 100 MHz | limit, schematic |
-| Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off | ≤ -57 dBm | -46.07 dBm | slow_hot, 100 MHz | stretch, schematic |
+| Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off | ≤ -57 dBm | -46.15 dBm | slow_hot, 100 MHz | stretch, schematic |
 | Worst line at a multiple of fs below 1 GHz at RFIN, into the 50 Ohm source, every tone off, with device mismatch | ≤ -57 dBm | -58.54 dBm | tt, 400 MHz, sample, 2 | stretch, schematic |
-| Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off | ≤ -47 dBm | -24.43 dBm | tt, 450 MHz | stretch, schematic |
+| Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off | ≤ -47 dBm | -24.45 dBm | tt, 450 MHz | stretch, schematic |
 | Worst line at a multiple of fs from 1 GHz to 16 fs at RFIN, into the 50 Ohm source, every tone off, with device mismatch | ≤ -47 dBm | -27.54 dBm | tt, 400 MHz, sample, 3 | stretch, schematic |
-| Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off | ≤ -57 dBm | -46 dBm | slow_hot, 100 MHz | stretch, schematic |
+| Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off | ≤ -57 dBm | -46.09 dBm | slow_hot, 100 MHz | stretch, schematic |
 | Worst line at a multiple of fs below 1 GHz at RFOUT, into the 50 Ohm load, every tone off, with device mismatch | ≤ -57 dBm | -58.11 dBm | tt, 400 MHz, sample, 2 | stretch, schematic |
-| Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off | ≤ -47 dBm | -24.41 dBm | tt, 450 MHz | stretch, schematic |
+| Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off | ≤ -47 dBm | -24.42 dBm | tt, 450 MHz | stretch, schematic |
 | Worst line at a multiple of fs from 1 GHz to 16 fs at RFOUT, into the 50 Ohm load, every tone off, with device mismatch | ≤ -47 dBm | -27.57 dBm | tt, 400 MHz, sample, 3 | stretch, schematic |
 <!-- results end -->
 
 The CPU time of each bench, from the analysis time that ngspice printed in each run's log:
 
 <!-- cpu begin -->
-From the ngspice logs of the clean-clone CI run of commit 8033e1e (.ci/run on 8 cores), written by doc/results.py. ngspice analysis in all: 344.2 CPU minutes.
+From the ngspice logs of the clean-clone CI run of commit 704912e (.ci/run on 8 cores), written by doc/results.py. ngspice analysis in all: 216.3 CPU minutes.
 
 | Bench | Runs | CPU minutes per run | CPU minutes in all |
 |---|---|---|---|
-| faults | 4 | 0.21 to 0.72 | 1.5 |
-| fourwire | 36 | 0.30 to 0.97 | 17.9 |
-| iip3 | 8 | 3.79 to 7.29 | 44.6 |
-| model | 8 | 0.71 to 13.21 | 51.6 |
-| model_blocks | 4 | 0.66 to 0.75 | 2.8 |
-| notch | 16 | 6.21 to 16.46 | 190.8 |
-| ring | 16 | 0.42 to 2.99 | 18.6 |
-| startup | 4 | 3.86 to 4.28 | 16.3 |
-| all | 96 | | 344.2 |
+| faults | 8 | 0.15 to 0.57 | 2.9 |
+| fourwire | 36 | 0.16 to 0.65 | 10.4 |
+| iip3 | 8 | 2.36 to 4.62 | 27.8 |
+| model | 8 | 0.41 to 8.88 | 34.0 |
+| model_blocks | 4 | 0.50 to 0.59 | 2.2 |
+| notch | 16 | 3.89 to 9.41 | 118.2 |
+| ring | 16 | 0.26 to 1.63 | 9.9 |
+| startup | 4 | 2.70 to 2.75 | 10.9 |
+| all | 100 | | 216.3 |
 <!-- cpu end -->
 
 ## Using it
