@@ -495,7 +495,7 @@ def draw_half(core, switch, select, pad_vias):
     tie = row.tap("ptap1", TIE_TOP - y)
     # Farthest corner of the switch's active (origin_x - finger to origin_x, up to SWITCH_Y + width)
     # from the 0.78 um wide tie, which is centred on `tie` and ends at TIE_TOP
-    side = max(0.0, (origin_x - finger) - (tie - 0.39), origin_x - (tie + 0.39))
+    side = max(0.0, (tie - 0.39) - (origin_x - finger), origin_x - (tie + 0.39))
     core.tie_reach = max(getattr(core, "tie_reach", 0.0), math.hypot(side, SWITCH_Y + width - TIE_TOP))
     if core.tie_reach > RULES["LU_b"] - 1.0:
         sys.exit(f"notch_core: the switch's far end is {core.tie_reach:.2f} um from its tie, "
