@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of stopnotch was reviewed before design work by reading and hand calculation against the specification, looking for concrete failing cases in ordinary operation, at the limits of the ranges and across mode changes, and in the budgets. The findings below were accepted and the plan was changed as each fix says. A second reading of the plan against the specification found the case listed as V1, a review of the first cut's netlists and of the waveforms of a clean-clone CI run found V2 to V7, and a review of the drawn core, the model and the datasheet, with short runs through a package model and a fresh-clone trial, found W1 to W10. This table keeps the result and names the test or run that covers each finding. Where the part that covers a finding is not built yet, the finding is open and is listed on the pending list (``signoff/pending``) under the key given.
+The plan of stopnotch was reviewed before design work by reading and hand calculation against the specification, looking for concrete failing cases in ordinary operation, at the limits of the ranges and across mode changes, and in the budgets. The findings below were accepted and the plan was changed as each fix says. A second reading of the plan against the specification found the case listed as V1, a review of the first cut's netlists and of the waveforms of a clean-clone CI run found V2 to V7, and a review of the drawn core, the model and the datasheet, with short runs through a package model and a fresh-clone trial, found W1 to W10. Reviews of clean-checkout runs of the drawn core found X1 and X2. This table keeps the result and names the test or run that covers each finding. Where the part that covers a finding is not built yet, the finding is open and is listed on the pending list (``signoff/pending``) under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The plan of stopnotch was reviewed before design work by reading and hand calcul
      - serious
      - Wire resistances in the merged view, and a 40 um driver pull-down that widens the conduction window.
      - Row insertion_loss at every corner on the wired view.
+   * - X2
+     - The far ends of all 16 switches lay 21.86 um from the nearest substrate tie, against the kit's latch-up distance of 20 um (LU.b) for every part of an N+ active; the kit's deck passes a region once any part of it is near a tie.
+     - serious
+     - Each mux tile's tie is a 0.78 x 4.0 um strip that runs up to 2.9 um below its switch, 18.66 um from the switch's far end (design note on the switch's substrate tie).
+     - The layout script's switch-to-tie distance, which stops the drawing within 1 um of the rule, and DRC and LVS in ``signoff/notch_core.toml``.

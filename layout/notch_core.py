@@ -209,6 +209,7 @@ class Core:
         self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.trans = db.DCplxTrans()
         self.cells = {}
+        self.tie_reach = 0.0
 
     def frame(self, trans):
         self.trans = trans
@@ -374,11 +375,8 @@ class Row:
         if kind == "ntap1":
             self.core.pcell(kind, x, self.y, w=um(1.0), l=um(1.0))
             centre, size = 0.5, 1.0
-        elif length:
-            self.core.pcell(kind, x, self.y, w=um(0.78), l=um(length))
-            centre, size = 0.39, 0.78
         else:
-            self.core.pcell(kind, x, self.y)
+            self.core.pcell(kind, x, self.y, **({"w": um(0.78), "l": um(length)} if length else {}))
             centre, size = 0.39, 0.78
         self.core.single_via("Via1", x + centre, self.y + centre)
         self.cursor = x + size
@@ -496,7 +494,7 @@ def draw_half(core, switch, select, pad_vias):
     # Farthest corner of the switch's active (origin_x - finger to origin_x, up to SWITCH_Y + width)
     # from the 0.78 um wide tie, which is centred on `tie` and ends at TIE_TOP
     side = max(0.0, (tie - 0.39) - (origin_x - finger), origin_x - (tie + 0.39))
-    core.tie_reach = max(getattr(core, "tie_reach", 0.0), math.hypot(side, SWITCH_Y + width - TIE_TOP))
+    core.tie_reach = max(core.tie_reach, math.hypot(side, SWITCH_Y + width - TIE_TOP))
     if core.tie_reach > RULES["LU_b"] - 1.0:
         sys.exit(f"notch_core: the switch's far end is {core.tie_reach:.2f} um from its tie, "
                  f"not 1 um inside the latch-up distance ({RULES['LU_b']} um)")
