@@ -79,7 +79,7 @@ Every figure is the worst over the corners, clock rates and mismatch samples of 
 
 .. results begin
 
-From the clean-clone CI run of commit 704912e (.ci/run on 8 cores) (``spec/values.csv``), written by ``doc/results.py``.
+From the clean-clone CI run of commit 489bd34 (.ci/run on 8 cores) (``spec/values.csv``), written by ``doc/results.py``.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ Power, supply and clock lines
 
 .. grids begin
 
-From the clean-clone CI run of commit 704912e (.ci/run on 8 cores), written by ``doc/results.py``. Each figure is the nominal run's, from the extracted core with the counter and drivers from schematics.
+From the clean-clone CI run of commit 489bd34 (.ci/run on 8 cores), written by ``doc/results.py``. Each figure is the nominal run's, from the extracted core with the counter and drivers from schematics.
 
 Supply power (mW)
 

@@ -25,7 +25,7 @@ The switch core, the bias and the test mux form the notch core, which is drawn b
 Every figure below is the worst over the corners, the clock rates and the mismatch samples of its row. Every whole-filter bench simulated the notch core from its extracted layout (Magic's capacitance, fingers merged, the layout script's wire resistances at the switch terminals) and the counter, the drivers, the decoupling and the wiring between them from their schematics with estimated wire loads, through the package model, so `signoff` labels these figures as schematic ones. The core's own row ran on the extracted core alone. Every open item, with its reason, is in `signoff/pending`.
 
 <!-- results begin -->
-From the clean-clone CI run of commit 704912e (.ci/run on 8 cores) (spec/values.csv), written by doc/results.py.
+From the clean-clone CI run of commit 489bd34 (.ci/run on 8 cores) (spec/values.csv), written by doc/results.py.
 
 | Row | Limit | Worst | Where | Kind |
 |---|---|---|---|---|
@@ -71,19 +71,19 @@ From the clean-clone CI run of commit 704912e (.ci/run on 8 cores) (spec/values.
 The CPU time of each bench, from the analysis time that ngspice printed in each run's log:
 
 <!-- cpu begin -->
-From the ngspice logs of the clean-clone CI run of commit 704912e (.ci/run on 8 cores), written by doc/results.py. ngspice analysis in all: 216.3 CPU minutes.
+From the ngspice logs of the clean-clone CI run of commit 489bd34 (.ci/run on 8 cores), written by doc/results.py. ngspice analysis in all: 178.0 CPU minutes.
 
 | Bench | Runs | CPU minutes per run | CPU minutes in all |
 |---|---|---|---|
-| faults | 8 | 0.15 to 0.57 | 2.9 |
-| fourwire | 36 | 0.16 to 0.65 | 10.4 |
-| iip3 | 8 | 2.36 to 4.62 | 27.8 |
-| model | 8 | 0.41 to 8.88 | 34.0 |
-| model_blocks | 4 | 0.50 to 0.59 | 2.2 |
-| notch | 16 | 3.89 to 9.41 | 118.2 |
-| ring | 16 | 0.26 to 1.63 | 9.9 |
-| startup | 4 | 2.70 to 2.75 | 10.9 |
-| all | 100 | | 216.3 |
+| faults | 8 | 0.15 to 0.46 | 2.5 |
+| fourwire | 36 | 0.13 to 0.53 | 8.4 |
+| iip3 | 8 | 1.95 to 3.91 | 22.7 |
+| model | 8 | 0.35 to 7.48 | 29.4 |
+| model_blocks | 4 | 0.39 to 0.43 | 1.6 |
+| notch | 16 | 2.93 to 7.96 | 95.4 |
+| ring | 16 | 0.22 to 1.40 | 8.6 |
+| startup | 4 | 2.23 to 2.44 | 9.3 |
+| all | 100 | | 178.0 |
 <!-- cpu end -->
 
 ## Using it
